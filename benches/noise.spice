@@ -63,7 +63,7 @@ FOYPD read-noise estimate at the difference output: .noise of the chain in three
 *   vbp in every state).
 * - a DC servo for the summing node, which has no DC path in phi2 (off in the other states): the
 *   OTA output minus vref drives 1 uS into 1 F, whose voltage drives 1 nS into inn; noiseless,
-*   and its admittance from the OTA output to inn is under 2e-16 S at 1 Hz (C_f1: 9e-12 S), so
+*   and its admittance from the OTA output to inn is under 2e-16 S at 1 Hz (C_f1: 2e-11 S), so
 *   the phi2 transfers stay flat from 1 Hz as phi1's.
 * - observers: controlled sources that sense node voltages and drive only their own output node
 *   (et, e1*, e2), each with a 0 V source in series as the .noise input (gain exactly 1).
@@ -167,7 +167,7 @@ set gname = ( pixel sink hold_sw hold_fol tsw sc_rst sc_plate sc_cf2 sc_out ota 
 set devs = ( )
 set grp = ( )
 foreach p xdut.xcore.xpa xdut.xcore.xpb
-  foreach w xm_rst xm_tx xm_sf xm_sel xm_cfd
+  foreach w xm_rst xm_tx xm_sf xm_sel
     set devs = ( $devs n.{$p}.{$w}.nsg13_hv_nmos )
     set grp = ( $grp 1 )
   end
@@ -211,6 +211,8 @@ foreach w xm_ps1 xm_ps2 xm_pc1 xm_pc2
   set devs = ( $devs n.xdut.xsc.xota.{$w}.nsg13_hv_pmos )
   set grp = ( $grp 10 )
 end
+set devs = ( $devs r.xdut.xsc.xota.xc_c.r1 )
+set grp = ( $grp 10 )
 foreach w xm_n1 xm_n2 xm_n3 xm_n4 xm_n6 xm_nc xm_st xm_d
   set devs = ( $devs n.xdut.xbias.{$w}.nsg13_hv_nmos )
   set grp = ( $grp 11 )

@@ -3,8 +3,10 @@ fpd_bias start-up bench: startup.settle_us
 * 60 us, falls to 0 in 1 us, stays at 0 for 40 us and ramps again over 100 us, then holds 60 us.
 * From each ramp's end, the time until the reference current (drain current of M_n1, the
 * beta multiplier's diode branch) stays within 5% of its value in an operating point forced on
-* by .nodeset (a separate .op before the transient); the worse of the two. A reference that is
-* not within 5% at the end of either hold gives no value, so the row fails (DR-10).
+* by .nodeset (a separate .op before the transient). settle_us is the worst of the two ramps and
+* of the zero-state start below (design review of the first cut, FC-8). A reference that is not
+* within 5% at the end of either hold, or never leaves the zero state, gives no value, so the row
+* fails (DR-10).
 * Also printed: iref_op_ua (the forced-on reference), settle1_us and settle2_us, von1_v and von2_v
 * (vdd when the reference first reaches 95% in each ramp), and the
 * start-up branch's current once started, startup_ua (|I| of the pull-up M_u8 plus M_st, at the
@@ -24,10 +26,10 @@ xb vdd 0 vbsnk vbsf vbn vbnc vbp vbpc fpd_bias
 xl1 bus vbsnk 0 0 sg13_hv_nmos w=2u l=8u
 xl2 bus vbsnk 0 0 sg13_hv_nmos w=2u l=8u
 rbus vdd bus 100k
-xl3 fo vbsf vdd vdd sg13_hv_pmos w=8u l=2u
-xl4 fo vbsf vdd vdd sg13_hv_pmos w=8u l=2u
-xl5 fo vbsf vdd vdd sg13_hv_pmos w=8u l=2u
-xl6 fo vbsf vdd vdd sg13_hv_pmos w=8u l=2u
+xl3 fo vbsf vdd vdd sg13_hv_pmos w=16u l=4u
+xl4 fo vbsf vdd vdd sg13_hv_pmos w=16u l=4u
+xl5 fo vbsf vdd vdd sg13_hv_pmos w=16u l=4u
+xl6 fo vbsf vdd vdd sg13_hv_pmos w=16u l=4u
 rfo fo 0 40k
 xl7 no vbnc ns 0 sg13_hv_nmos w=2u l=2u
 xl8 ns vbn 0 0 sg13_hv_nmos w=2u l=2u
@@ -86,13 +88,11 @@ if e1end < 0.05
     end
     let settle1_us = s1*1e6
     let settle2_us = s2*1e6
-    let settle_us = settle1_us
-    if settle2_us > settle1_us
-      let settle_us = settle2_us
-    end
     echo "settle1_us = $&settle1_us"
     echo "settle2_us = $&settle2_us"
-    echo "settle_us = $&settle_us"
+    set st1 = "$&settle1_us"
+    set st2 = "$&settle2_us"
+    set ramps_ok = 1
   end
 end
 if isu ge 0
@@ -121,6 +121,17 @@ meas tran ezend find errz at=49.9u
 if ezend < 0.05
   let zero_state_us = tlz*1e6
   echo "zero_state_us = $&zero_state_us"
+  * the figure: the worst of the two ramps and the zero-state start, once all three have read
+  if $?ramps_ok
+    let settle_us = $st1
+    if $st2 > settle_us
+      let settle_us = $st2
+    end
+    if zero_state_us > settle_us
+      let settle_us = zero_state_us
+    end
+    echo "settle_us = $&settle_us"
+  end
 else
   echo "error: the reference never leaves the zero-current state: the start-up does not work"
   quit 1

@@ -184,3 +184,31 @@ def test_bench_rejection_and_fpn():
         m.bench_rejection(log_of(fr[:3]))
     assert m.bench_fpn(log_of([rowframe(0, 0, 1.6535)]))["offset_mv"] == pytest.approx(3.5)
     assert m.bench_fpn(log_of([rowframe(0, 0, 1.6465)]))["offset_mv"] == pytest.approx(-3.5)
+
+
+def recframe(vd, vs):
+    return dict(da=0.2, db=0.1, vd=vd, vs=vs, vref=1.65, vld=1.2)
+
+
+def test_bench_recovery_known_answers_and_worst():
+    ordinary = recframe(1.85, 1.95)
+    # frame 3 reads V_d 0.4 mV high and V_s 1.5 mV low: the worse (V_s) is taken, in mV
+    fr = [ordinary, recframe(2.4, 2.4), recframe(1.8504, 1.9485), recframe(1.8431, 1.95)]
+    f = m.bench_recovery(log_of(fr, "step_mv = 100.2"))
+    assert f["overload_mv"] == pytest.approx(1.5) and f["supply_mv"] == pytest.approx(6.9)
+    # the other order: V_d the worse
+    fr[2] = recframe(1.8515, 1.9504)
+    assert m.bench_recovery(log_of(fr, "step_mv = 100.2"))["overload_mv"] == pytest.approx(1.5)
+    # a frame 3 that reads below frame 1 counts the same as one above (no sign slip)
+    fr[2] = recframe(1.8485, 1.95)
+    assert m.bench_recovery(log_of(fr, "step_mv = 100.2"))["overload_mv"] == pytest.approx(1.5)
+
+
+def test_bench_recovery_rejects_bad_input():
+    fr = [recframe(1.85, 1.95)] * 4
+    with pytest.raises(m.MeasureError, match="step"):
+        m.bench_recovery(log_of(fr))  # no step_mv
+    with pytest.raises(m.MeasureError, match="100 mV"):
+        m.bench_recovery(log_of(fr, "step_mv = 0.2"))  # the step never reached the IP
+    with pytest.raises(m.MeasureError, match="frames 1-4"):
+        m.bench_recovery(log_of(fr[:3], "step_mv = 100"))

@@ -246,7 +246,24 @@ def bench_testmode(v):
             "both_mv": 1e3 * (both - vr[4])}
 
 
-BENCHES = {"chain": bench_chain, "linearity": bench_linearity, "rejection": bench_rejection,
+def bench_recovery(v):
+    """Frames 1-4: ordinary, overload, ordinary again (same light as 1), and frame 1's light with
+    a supply step between the phases. overload_mv: the larger of the V_d and V_s changes from
+    frame 1 to frame 3; supply_mv: the V_d change from frame 1 to frame 4; both in mV."""
+    fr = read_frames(v)
+    if len(fr) != 4:
+        raise MeasureError(f"recovery needs frames 1-4 (ordinary, overload, ordinary, supply step); got {len(fr)}")
+    (step,) = need(v, "step_mv")
+    if not 50 <= step <= 150:
+        raise MeasureError(f"the supply step reached the IP as {step:.3g} mV, not about 100 mV")
+    f1, f3, f4 = fr[0], fr[2], fr[3]
+    d = lambda f: f["vd"] - f["vref"]  # noqa: E731
+    s = lambda f: f["vs"] - f["vref"]  # noqa: E731
+    return {"overload_mv": 1e3 * max(abs(d(f3) - d(f1)), abs(s(f3) - s(f1))),
+            "supply_mv": 1e3 * abs(d(f4) - d(f1))}
+
+
+BENCHES = {"chain": bench_chain, "recovery": bench_recovery, "linearity": bench_linearity, "rejection": bench_rejection,
            "fpn": bench_fpn,
            "settling": bench_settling, "noise": bench_noise, "testmode": bench_testmode}
 

@@ -4,205 +4,383 @@ K {}
 V {}
 S {}
 E {}
-T {fpd_bias: Constant-gm (beta multiplier) reference on rppd with a start-up that turns off; every bias voltage of FOYPD} 0 -400 0 0 0.6 0.6 {}
-T {Typed out by xschem/mkleaf.py from xschem/src/fpd_bias.leaf; edit the .leaf and rerun.} 0 -360 0 0 0.3 0.3 {layer=13}
-C {iopin.sym} 0 -300 0 0 {name=p1 lab=vdd}
-C {iopin.sym} 0 -280 0 0 {name=p2 lab=vss}
-C {opin.sym} 0 -260 0 0 {name=p3 lab=vbsnk}
-C {opin.sym} 0 -240 0 0 {name=p4 lab=vbsf}
-C {opin.sym} 0 -220 0 0 {name=p5 lab=vbn}
-C {opin.sym} 0 -200 0 0 {name=p6 lab=vbnc}
-C {opin.sym} 0 -180 0 0 {name=p7 lab=vbp}
-C {opin.sym} 0 -160 0 0 {name=p8 lab=vbpc}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 40 0 0 {name=M_n1 w=2u l=2u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 320 10 0 1 {name=l1 lab=vbn}
-C {lab_pin.sym} 280 40 0 0 {name=l2 lab=vbn}
-C {lab_pin.sym} 320 70 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} 320 40 0 1 {name=l4 lab=vss}
-T {vbn reference device of the convention (NMOS 2u/2u at 5 uA); diode side of the beta multiplier} 240 90 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 40 0 0 {name=M_n2 w=8u l=2u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 740 10 0 1 {name=l5 lab=vbp}
-C {lab_pin.sym} 700 40 0 0 {name=l6 lab=vbn}
-C {lab_pin.sym} 740 70 0 1 {name=l7 lab=nr}
-C {lab_pin.sym} 740 40 0 1 {name=l8 lab=vss}
-T {K = 4 times M_n1: VGS1 - VGS2 = I R_b; same L so only W scales} 660 90 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 1140 40 0 0 {name=R_b w=1u l=109u body=vss model=rppd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1140 10 0 1 {name=l9 lab=nr}
-C {lab_pin.sym} 1140 70 0 1 {name=l10 lab=vss}
-T {sets the reference, gm1 about 1/R_b; rppd: 260 ohm/sq, 170 ppm/K, so gm stays nearly flat over temperature} 1080 90 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 40 0 0 {name=M_p1 w=4u l=2u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1580 70 0 1 {name=l11 lab=vbn}
-C {lab_pin.sym} 1540 40 0 0 {name=l12 lab=vbp}
-C {lab_pin.sym} 1580 10 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 1580 40 0 1 {name=l14 lab=vdd}
-T {mirror into the vbn side, same size as M_p2} 1500 90 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 300 0 0 {name=M_p2 w=4u l=2u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 320 330 0 1 {name=l15 lab=vbp}
-C {lab_pin.sym} 280 300 0 0 {name=l16 lab=vbp}
-C {lab_pin.sym} 320 270 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} 320 300 0 1 {name=l18 lab=vdd}
-T {vbp reference device of the convention (PMOS 4u/2u at 5 uA, source at vdd)} 240 350 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 720 300 0 0 {name=C_n C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 720 270 0 1 {name=l19 lab=vbn}
-C {lab_pin.sym} 720 330 0 1 {name=l20 lab=vss}
-T {estimated wire load of vbn inside the block} 660 350 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 1140 300 0 0 {name=C_p C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1140 270 0 1 {name=l21 lab=vbp}
-C {lab_pin.sym} 1140 330 0 1 {name=l22 lab=vdd}
-T {estimated wire load of vbp inside the block} 1080 350 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 300 0 0 {name=M_st w=0.5u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1580 270 0 1 {name=l23 lab=vbp}
-C {lab_pin.sym} 1540 300 0 0 {name=l24 lab=y}
-C {lab_pin.sym} 1580 330 0 1 {name=l25 lab=vbn}
-C {lab_pin.sym} 1580 300 0 1 {name=l26 lab=vss}
-T {start-up injector from vbp into vbn while y is high; gate swings to vdd, so L >= 0.6 um} 1500 350 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 560 0 0 {name=M_u1 w=0.3u l=100u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 320 590 0 1 {name=l27 lab=y}
-C {lab_pin.sym} 280 560 0 0 {name=l28 lab=vbn}
-C {lab_pin.sym} 320 530 0 1 {name=l29 lab=u1}
-C {lab_pin.sym} 320 560 0 1 {name=l30 lab=vdd}
-T {pull-up of y, 1 of 8 in series (800 um in all): 7-25 nA once running, under 1% of the reference at every corner; gate at vbn, so it is fully on while the reference is off and weaker once it runs} 240 610 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 560 0 0 {name=M_u2 w=0.3u l=100u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 740 590 0 1 {name=l31 lab=u1}
-C {lab_pin.sym} 700 560 0 0 {name=l32 lab=vbn}
-C {lab_pin.sym} 740 530 0 1 {name=l33 lab=u2}
-C {lab_pin.sym} 740 560 0 1 {name=l34 lab=vdd}
-T {pull-up, 2 of 8} 660 610 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 560 0 0 {name=M_u3 w=0.3u l=100u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1160 590 0 1 {name=l35 lab=u2}
-C {lab_pin.sym} 1120 560 0 0 {name=l36 lab=vbn}
-C {lab_pin.sym} 1160 530 0 1 {name=l37 lab=u3}
-C {lab_pin.sym} 1160 560 0 1 {name=l38 lab=vdd}
-T {pull-up, 3 of 8} 1080 610 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 560 0 0 {name=M_u4 w=0.3u l=100u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1580 590 0 1 {name=l39 lab=u3}
-C {lab_pin.sym} 1540 560 0 0 {name=l40 lab=vbn}
-C {lab_pin.sym} 1580 530 0 1 {name=l41 lab=u4}
-C {lab_pin.sym} 1580 560 0 1 {name=l42 lab=vdd}
-T {pull-up, 4 of 8} 1500 610 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 820 0 0 {name=M_u5 w=0.3u l=100u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 320 850 0 1 {name=l43 lab=u4}
-C {lab_pin.sym} 280 820 0 0 {name=l44 lab=vbn}
-C {lab_pin.sym} 320 790 0 1 {name=l45 lab=u5}
-C {lab_pin.sym} 320 820 0 1 {name=l46 lab=vdd}
-T {pull-up, 5 of 8} 240 870 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 820 0 0 {name=M_u6 w=0.3u l=100u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 740 850 0 1 {name=l47 lab=u5}
-C {lab_pin.sym} 700 820 0 0 {name=l48 lab=vbn}
-C {lab_pin.sym} 740 790 0 1 {name=l49 lab=u6}
-C {lab_pin.sym} 740 820 0 1 {name=l50 lab=vdd}
-T {pull-up, 6 of 8} 660 870 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 820 0 0 {name=M_u7 w=0.3u l=100u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1160 850 0 1 {name=l51 lab=u6}
-C {lab_pin.sym} 1120 820 0 0 {name=l52 lab=vbn}
-C {lab_pin.sym} 1160 790 0 1 {name=l53 lab=u7}
-C {lab_pin.sym} 1160 820 0 1 {name=l54 lab=vdd}
-T {pull-up, 7 of 8} 1080 870 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 820 0 0 {name=M_u8 w=0.3u l=100u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1580 850 0 1 {name=l55 lab=u7}
-C {lab_pin.sym} 1540 820 0 0 {name=l56 lab=vbn}
-C {lab_pin.sym} 1580 790 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} 1580 820 0 1 {name=l58 lab=vdd}
-T {pull-up, 8 of 8} 1500 870 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 1080 0 0 {name=M_d w=0.3u l=10u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 320 1050 0 1 {name=l59 lab=y}
-C {lab_pin.sym} 280 1080 0 0 {name=l60 lab=vbn}
-C {lab_pin.sym} 320 1110 0 1 {name=l61 lab=vss}
-C {lab_pin.sym} 320 1080 0 1 {name=l62 lab=vss}
-T {pulls y low once the reference is up: W/L 3% of M_n1's (able to sink about 150 nA at the operating point), several times the pull-up, so y falls only when the reference is well on its way} 240 1130 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 720 1080 0 0 {name=C_y C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 720 1050 0 1 {name=l63 lab=y}
-C {lab_pin.sym} 720 1110 0 1 {name=l64 lab=vss}
-T {estimated wire load of y} 660 1130 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 1080 0 0 {name=M_p3 w=2.4u l=2u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1160 1110 0 1 {name=l65 lab=vbsnk}
-C {lab_pin.sym} 1120 1080 0 0 {name=l66 lab=vbp}
-C {lab_pin.sym} 1160 1050 0 1 {name=l67 lab=vdd}
-C {lab_pin.sym} 1160 1080 0 1 {name=l68 lab=vdd}
-T {0.6 times M_p2: 3 uA} 1080 1130 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1080 0 0 {name=M_n3 w=1u l=8u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1580 1050 0 1 {name=l69 lab=vbsnk}
-C {lab_pin.sym} 1540 1080 0 0 {name=l70 lab=vbsnk}
-C {lab_pin.sym} 1580 1110 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 1580 1080 0 1 {name=l72 lab=vss}
-T {vbsnk reference device of the convention (NMOS 1u/8u at 3 uA)} 1500 1130 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 1340 0 0 {name=M_n4 w=1u l=2u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 320 1310 0 1 {name=l73 lab=sf0}
-C {lab_pin.sym} 280 1340 0 0 {name=l74 lab=vbn}
-C {lab_pin.sym} 320 1370 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 320 1340 0 1 {name=l76 lab=vss}
-T {half of M_n1: 2.5 uA} 240 1390 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 1340 0 0 {name=M_p4 w=2u l=2u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 740 1370 0 1 {name=l77 lab=sf0}
-C {lab_pin.sym} 700 1340 0 0 {name=l78 lab=sf0}
-C {lab_pin.sym} 740 1310 0 1 {name=l79 lab=vdd}
-C {lab_pin.sym} 740 1340 0 1 {name=l80 lab=vdd}
-T {vbsf reference device of the convention (PMOS 2u/2u at 2.5 uA)} 660 1390 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 1140 1340 0 0 {name=R_f1 w=0.5u l=480u body=vss model=rppd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1140 1310 0 1 {name=l81 lab=sf0}
-C {lab_pin.sym} 1140 1370 0 1 {name=l82 lab=sf1}
-T {filter resistor, 1 of 8 in series: 8 x 250 kohm = 2 Mohm; no DC current flows, so no drop} 1080 1390 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 1560 1340 0 0 {name=R_f2 w=0.5u l=480u body=vss model=rppd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1560 1310 0 1 {name=l83 lab=sf1}
-C {lab_pin.sym} 1560 1370 0 1 {name=l84 lab=sf2}
-T {filter resistor, 2 of 8} 1500 1390 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 300 1600 0 0 {name=R_f3 w=0.5u l=480u body=vss model=rppd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 1570 0 1 {name=l85 lab=sf2}
-C {lab_pin.sym} 300 1630 0 1 {name=l86 lab=sf3}
-T {filter resistor, 3 of 8} 240 1650 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 720 1600 0 0 {name=R_f4 w=0.5u l=480u body=vss model=rppd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 720 1570 0 1 {name=l87 lab=sf3}
-C {lab_pin.sym} 720 1630 0 1 {name=l88 lab=sf4}
-T {filter resistor, 4 of 8} 660 1650 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 1140 1600 0 0 {name=R_f5 w=0.5u l=480u body=vss model=rppd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1140 1570 0 1 {name=l89 lab=sf4}
-C {lab_pin.sym} 1140 1630 0 1 {name=l90 lab=sf5}
-T {filter resistor, 5 of 8} 1080 1650 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 1560 1600 0 0 {name=R_f6 w=0.5u l=480u body=vss model=rppd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1560 1570 0 1 {name=l91 lab=sf5}
-C {lab_pin.sym} 1560 1630 0 1 {name=l92 lab=sf6}
-T {filter resistor, 6 of 8} 1500 1650 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 300 1860 0 0 {name=R_f7 w=0.5u l=480u body=vss model=rppd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 1830 0 1 {name=l93 lab=sf6}
-C {lab_pin.sym} 300 1890 0 1 {name=l94 lab=sf7}
-T {filter resistor, 7 of 8} 240 1910 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/rppd.sym} 720 1860 0 0 {name=R_f8 w=0.5u l=480u body=vss model=rppd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 720 1830 0 1 {name=l95 lab=sf7}
-C {lab_pin.sym} 720 1890 0 1 {name=l96 lab=vbsf}
-T {filter resistor, 8 of 8} 660 1910 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1140 1860 0 0 {name=C_f1 w=57.7u l=57.7u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 1140 1830 0 1 {name=l97 lab=vbsf}
-C {lab_pin.sym} 1140 1890 0 1 {name=l98 lab=vdd}
-T {5.0 pF, half of the 10 pF filter cap: with 2 Mohm the corner is 8 kHz (limit 100 kHz) and tau 20 us, so two samples 2.1 us apart (phi1, phi2) differ by 14-18 uV rms of line noise (tt to ff_hot); to vdd so the follower loads keep their VSG when vdd moves} 1080 1910 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1560 1860 0 0 {name=C_f2 w=57.7u l=57.7u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 1560 1830 0 1 {name=l99 lab=vbsf}
-C {lab_pin.sym} 1560 1890 0 1 {name=l100 lab=vdd}
-T {5.0 pF, other half (two plates within the kit's 75 um side)} 1500 1910 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 300 2120 0 0 {name=C_fb C=60f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 300 2090 0 1 {name=l101 lab=vdd}
-C {lab_pin.sym} 300 2150 0 1 {name=l102 lab=vss}
-T {estimated bottom-plate capacitance of C_f1 and C_f2 to the substrate (about 6700 um^2), on vdd} 240 2170 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 2120 0 0 {name=M_p5 w=4u l=2u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 740 2150 0 1 {name=l103 lab=vbnc}
-C {lab_pin.sym} 700 2120 0 0 {name=l104 lab=vbp}
-C {lab_pin.sym} 740 2090 0 1 {name=l105 lab=vdd}
-C {lab_pin.sym} 740 2120 0 1 {name=l106 lab=vdd}
-T {one vbp unit: 5 uA into the vbnc diode} 660 2170 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1140 2120 0 0 {name=M_nc w=1u l=4.5u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1160 2090 0 1 {name=l107 lab=vbnc}
-C {lab_pin.sym} 1120 2120 0 0 {name=l108 lab=vbnc}
-C {lab_pin.sym} 1160 2150 0 1 {name=l109 lab=vss}
-C {lab_pin.sym} 1160 2120 0 1 {name=l110 lab=vss}
-T {vbnc diode: W/L 0.22 at 5 uA puts vbnc one NMOS Vdsat plus 0.15-0.2 V above vbn} 1080 2170 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 2120 0 0 {name=M_n6 w=2u l=2u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 1580 2090 0 1 {name=l111 lab=vbpc}
-C {lab_pin.sym} 1540 2120 0 0 {name=l112 lab=vbn}
-C {lab_pin.sym} 1580 2150 0 1 {name=l113 lab=vss}
-C {lab_pin.sym} 1580 2120 0 1 {name=l114 lab=vss}
-T {one vbn unit: 5 uA out of the vbpc diode} 1500 2170 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 2380 0 0 {name=M_pc w=2u l=3.5u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 320 2410 0 1 {name=l115 lab=vbpc}
-C {lab_pin.sym} 280 2380 0 0 {name=l116 lab=vbpc}
-C {lab_pin.sym} 320 2350 0 1 {name=l117 lab=vdd}
-C {lab_pin.sym} 320 2380 0 1 {name=l118 lab=vdd}
-T {vbpc diode: W/L 0.57 at 5 uA puts vbpc one PMOS Vdsat plus 0.15-0.2 V below vbp} 240 2430 0 0 0.2 0.2 {layer=8}
+P 4 5 -100 -620 3140 -620 3140 500 -100 500 -100 -620 {}
+T {fpd_bias: constant-gm (beta multiplier) reference on rppd with a start-up that turns off; every bias voltage of FOYPD} 40 -590 0 0 0.6 0.6 {}
+T {Left: start-up (pull-up chain M_u1-M_u8, M_d, injector M_st). Middle: beta multiplier M_p1/M_p2, M_n1/M_n2 with R_b; I = 2 (1 - 1/sqrt(K))^2 / (beta1 R^2), K = 4, 5 uA a branch at tt.
+Right: output branches vbsnk, vbnc, vbpc and vbsf (with its 2 Mohm / 10 pF low-pass referred to vdd); their mirror gates take vbp and vbn by label.} 40 -540 0 0 0.3 0.3 {layer=13}
+C {iopin.sym} 40 -420 0 1 {name=p1 lab=vdd}
+C {iopin.sym} 40 440 0 1 {name=p2 lab=vss}
+C {opin.sym} 3020 40 0 0 {name=p3 lab=vbsnk}
+C {opin.sym} 3020 -200 0 0 {name=p4 lab=vbsf}
+C {opin.sym} 3020 80 0 0 {name=p5 lab=vbn}
+C {opin.sym} 3020 120 0 0 {name=p6 lab=vbnc}
+C {opin.sym} 3020 160 0 0 {name=p7 lab=vbp}
+C {opin.sym} 3020 200 0 0 {name=p8 lab=vbpc}
+T {start-up} 170 -470 0 0 0.4 0.4 {layer=13}
+T {beta multiplier} 700 -470 0 0 0.4 0.4 {layer=13}
+T {output branches} 1500 -470 0 0 0.4 0.4 {layer=13}
+T {vbsf low-pass} 2300 -470 0 0 0.4 0.4 {layer=13}
+N 40 -420 100 -420 {lab=vdd}
+N 100 -420 200 -420 {lab=vdd}
+N 200 -420 560 -420 {lab=vdd}
+N 560 -420 600 -420 {lab=vdd}
+N 600 -420 1040 -420 {lab=vdd}
+N 1040 -420 1080 -420 {lab=vdd}
+N 1080 -420 1120 -420 {lab=vdd}
+N 1120 -420 1320 -420 {lab=vdd}
+N 1320 -420 1360 -420 {lab=vdd}
+N 1360 -420 1620 -420 {lab=vdd}
+N 1620 -420 1660 -420 {lab=vdd}
+N 1660 -420 1920 -420 {lab=vdd}
+N 1920 -420 1960 -420 {lab=vdd}
+N 1960 -420 2220 -420 {lab=vdd}
+N 2220 -420 2260 -420 {lab=vdd}
+N 2260 -420 2620 -420 {lab=vdd}
+N 2620 -420 2760 -420 {lab=vdd}
+N 2760 -420 2880 -420 {lab=vdd}
+N 40 440 170 440 {lab=vss}
+N 170 440 200 440 {lab=vss}
+N 200 440 480 440 {lab=vss}
+N 480 440 600 440 {lab=vss}
+N 600 440 1040 440 {lab=vss}
+N 1040 440 1320 440 {lab=vss}
+N 1320 440 1360 440 {lab=vss}
+N 1360 440 1620 440 {lab=vss}
+N 1620 440 1660 440 {lab=vss}
+N 1660 440 1920 440 {lab=vss}
+N 1920 440 1960 440 {lab=vss}
+N 1960 440 2220 440 {lab=vss}
+N 2220 440 2260 440 {lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 -340 0 1 {name=M_u8 w=0.3u l=100u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+T {M_u8: pull-up, 8 of 8} 300 -348 0 0 0.2 0.2 {layer=8}
+N 200 -420 200 -370 {lab=vdd}
+N 200 -310 200 -290 {lab=u7}
+C {lab_wire.sym} 200 -300 0 1 {name=lu7 lab=u7}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 -260 0 1 {name=M_u7 w=0.3u l=100u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+T {M_u7: pull-up, 7 of 8} 300 -268 0 0 0.2 0.2 {layer=8}
+N 200 -230 200 -210 {lab=u6}
+C {lab_wire.sym} 200 -220 0 1 {name=lu6 lab=u6}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 -180 0 1 {name=M_u6 w=0.3u l=100u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+T {M_u6: pull-up, 6 of 8} 300 -188 0 0 0.2 0.2 {layer=8}
+N 200 -150 200 -130 {lab=u5}
+C {lab_wire.sym} 200 -140 0 1 {name=lu5 lab=u5}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 -100 0 1 {name=M_u5 w=0.3u l=100u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+T {M_u5: pull-up, 5 of 8} 300 -108 0 0 0.2 0.2 {layer=8}
+N 200 -70 200 -50 {lab=u4}
+C {lab_wire.sym} 200 -60 0 1 {name=lu4 lab=u4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 -20 0 1 {name=M_u4 w=0.3u l=100u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+T {M_u4: pull-up, 4 of 8} 300 -28 0 0 0.2 0.2 {layer=8}
+N 200 10 200 30 {lab=u3}
+C {lab_wire.sym} 200 20 0 1 {name=lu3 lab=u3}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 60 0 1 {name=M_u3 w=0.3u l=100u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+T {M_u3: pull-up, 3 of 8} 300 52 0 0 0.2 0.2 {layer=8}
+N 200 90 200 110 {lab=u2}
+C {lab_wire.sym} 200 100 0 1 {name=lu2 lab=u2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 140 0 1 {name=M_u2 w=0.3u l=100u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+T {M_u2: pull-up, 2 of 8} 300 132 0 0 0.2 0.2 {layer=8}
+N 200 170 200 190 {lab=u1}
+C {lab_wire.sym} 200 180 0 1 {name=lu1 lab=u1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 220 0 1 {name=M_u1 w=0.3u l=100u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+T {M_u1: pull-up of y, 1 of 8 in series
+(800 um in all): 7-25 nA once running,
+under 1% of the reference at every
+corner; gate at vbn, so it is fully on
+while the reference is off and weaker
+once it runs} 300 163 0 0 0.18 0.18 {layer=8}
+N 100 -340 200 -340 {lab=vdd}
+N 100 -260 200 -260 {lab=vdd}
+N 100 -180 200 -180 {lab=vdd}
+N 100 -100 200 -100 {lab=vdd}
+N 100 -20 200 -20 {lab=vdd}
+N 100 60 200 60 {lab=vdd}
+N 100 140 200 140 {lab=vdd}
+N 100 220 200 220 {lab=vdd}
+N 100 -420 100 -340 {lab=vdd}
+N 100 -340 100 -260 {lab=vdd}
+N 100 -260 100 -180 {lab=vdd}
+N 100 -180 100 -100 {lab=vdd}
+N 100 -100 100 -20 {lab=vdd}
+N 100 -20 100 60 {lab=vdd}
+N 100 60 100 140 {lab=vdd}
+N 100 140 100 220 {lab=vdd}
+N 240 -340 280 -340 {lab=vbn}
+N 240 -260 280 -260 {lab=vbn}
+N 240 -180 280 -180 {lab=vbn}
+N 240 -100 280 -100 {lab=vbn}
+N 240 -20 280 -20 {lab=vbn}
+N 240 60 280 60 {lab=vbn}
+N 240 140 280 140 {lab=vbn}
+N 240 220 280 220 {lab=vbn}
+N 240 330 280 330 {lab=vbn}
+N 280 -340 280 -260 {lab=vbn}
+N 280 -260 280 -220 {lab=vbn}
+N 280 -220 280 -180 {lab=vbn}
+N 280 -180 280 -100 {lab=vbn}
+N 280 -100 280 -20 {lab=vbn}
+N 280 -20 280 60 {lab=vbn}
+N 280 60 280 140 {lab=vbn}
+N 280 140 280 220 {lab=vbn}
+N 280 220 280 330 {lab=vbn}
+N 200 250 200 275 {lab=y}
+N 200 275 200 300 {lab=y}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 330 0 1 {name=M_d w=0.3u l=10u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+T {M_d: pulls y low once the
+reference is up: W/L 3% of
+M_n1's (able to sink about
+150 nA at the operating
+point), several times the
+pull-up, so y falls only when
+the reference is well on its way} 300 298 0 0 0.18 0.18 {layer=8}
+N 200 360 200 440 {lab=vss}
+N 200 330 170 330 {lab=vss}
+N 170 330 170 440 {lab=vss}
+N 200 275 480 275 {lab=y}
+N 480 275 520 275 {lab=y}
+N 520 275 520 -40 {lab=y}
+N 520 -40 800 -40 {lab=y}
+C {lab_wire.sym} 520 100 3 0 {name=l1 lab=y}
+C {sg13g2_pr/cap_cpara.sym} 480 330 0 0 {name=C_y C=2f model=cparasitic spiceprefix=X}
+T {C_y: estimated
+wire load of y} 490 380 0 0 0.2 0.2 {layer=8}
+N 480 275 480 300 {lab=y}
+N 480 360 480 440 {lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 -300 0 1 {name=M_p1 w=4u l=2u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+T {M_p1: mirror into the vbn side, same size as M_p2} 650 -405 0 0 0.2 0.2 {layer=8}
+N 600 -420 600 -330 {lab=vdd}
+N 600 -300 560 -300 {lab=vdd}
+N 560 -300 560 -420 {lab=vdd}
+N 640 -300 840 -300 {lab=vbp}
+N 840 -300 980 -300 {lab=vbp}
+N 980 -300 1000 -300 {lab=vbp}
+N 600 -270 600 -220 {lab=vbn}
+N 600 -220 600 0 {lab=vbn}
+N 600 0 600 30 {lab=vbn}
+C {lab_wire.sym} 600 -120 3 0 {name=l2 lab=vbn}
+N 280 -220 480 -220 {lab=vbn}
+N 480 -220 600 -220 {lab=vbn}
+C {sg13g2_pr/cap_cpara.sym} 480 -160 0 0 {name=C_n C=5f model=cparasitic spiceprefix=X}
+T {C_n: estimated
+wire load of vbn
+inside the block} 495 -120 0 0 0.2 0.2 {layer=8}
+N 480 -220 480 -190 {lab=vbn}
+N 480 -130 480 -110 {lab=vss}
+C {lab_pin.sym} 480 -110 0 0 {name=l3 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 60 0 1 {name=M_n1 w=2u l=2u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+T {M_n1: vbn reference device of the convention
+(NMOS 2u/2u at 5 uA); diode side of the beta multiplier} 660 110 0 0 0.2 0.2 {layer=8}
+N 600 0 680 0 {lab=vbn}
+N 680 0 680 60 {lab=vbn}
+N 640 60 680 60 {lab=vbn}
+N 680 60 840 60 {lab=vbn}
+N 840 60 1000 60 {lab=vbn}
+N 600 90 600 440 {lab=vss}
+N 600 60 560 60 {lab=vss}
+C {lab_pin.sym} 560 60 0 0 {name=l4 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -300 0 0 {name=M_p2 w=4u l=2u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+T {M_p2: vbp reference device of the convention
+(PMOS 4u/2u at 5 uA, source at vdd)} 650 -375 0 0 0.2 0.2 {layer=8}
+N 1040 -420 1040 -330 {lab=vdd}
+N 1040 -300 1080 -300 {lab=vdd}
+N 1080 -300 1080 -420 {lab=vdd}
+N 1040 -270 1040 -230 {lab=vbp}
+N 1040 -230 1040 -200 {lab=vbp}
+N 1040 -200 1040 30 {lab=vbp}
+N 1040 -230 980 -230 {lab=vbp}
+N 980 -230 980 -300 {lab=vbp}
+C {lab_wire.sym} 1040 -100 3 0 {name=l5 lab=vbp}
+N 1040 -200 1120 -200 {lab=vbp}
+N 1120 -200 1120 -230 {lab=vbp}
+C {sg13g2_pr/cap_cpara.sym} 1120 -260 2 1 {name=C_p C=5f model=cparasitic spiceprefix=X}
+T {C_p: estimated wire
+load of vbp inside
+the block} 1130 -190 0 0 0.2 0.2 {layer=8}
+N 1120 -290 1120 -420 {lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 60 0 0 {name=M_n2 w=8u l=2u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+T {M_n2: K = 4 times M_n1: VGS1 - VGS2 = I R_b;
+same L so only W scales} 660 170 0 0 0.2 0.2 {layer=8}
+N 1040 60 1080 60 {lab=vss}
+C {lab_pin.sym} 1080 60 0 1 {name=l6 lab=vss}
+N 1040 90 1040 140 {lab=nr}
+C {lab_wire.sym} 1040 115 3 0 {name=l7 lab=nr}
+C {sg13g2_pr/rppd.sym} 1040 170 0 0 {name=R_b w=1u l=109u body=vss model=rppd spiceprefix=X b=0 m=1 hide_texts=true}
+T {R_b rppd, body vss
+w/l = 1u / 109u
+(about 28 kohm)} 1055 145 0 0 0.2 0.2 {}
+T {R_b: sets the reference, gm1 about 1/R_b; rppd:
+260 ohm/sq, 170 ppm/K, so gm stays nearly flat
+over temperature} 660 230 0 0 0.2 0.2 {layer=8}
+N 1040 200 1040 440 {lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 -40 0 0 {name=M_st w=0.5u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+T {M_st: start-up injector from
+vbp into vbn while y is high;
+gate swings to vdd, so
+L >= 0.6 um} 630 -200 0 0 0.2 0.2 {layer=8}
+N 840 -70 840 -300 {lab=vbp}
+N 840 -10 840 60 {lab=vbn}
+N 840 -40 880 -40 {lab=vss}
+C {lab_pin.sym} 880 -40 0 1 {name=l8 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -300 0 0 {name=M_p3 w=2.4u l=2u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+T {M_p3: 0.6 times M_p2: 3 uA} 1335 -240 0 0 0.2 0.2 {layer=8}
+N 1280 -300 1240 -300 {lab=vbp}
+C {lab_pin.sym} 1240 -300 0 0 {name=l9 lab=vbp}
+N 1320 -420 1320 -330 {lab=vdd}
+N 1320 -300 1360 -300 {lab=vdd}
+N 1360 -300 1360 -420 {lab=vdd}
+N 1320 -270 1320 -20 {lab=vbsnk}
+N 1320 -20 1320 30 {lab=vbsnk}
+C {lab_wire.sym} 1320 -120 3 0 {name=l10 lab=vbsnk}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 60 0 0 {name=M_n3 w=1u l=8u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+T {M_n3: vbsnk reference
+device of the convention
+(NMOS 1u/8u at 3 uA)} 1375 120 0 0 0.2 0.2 {layer=8}
+N 1320 -20 1260 -20 {lab=vbsnk}
+N 1260 -20 1260 60 {lab=vbsnk}
+N 1260 60 1280 60 {lab=vbsnk}
+N 1320 90 1320 440 {lab=vss}
+N 1320 60 1360 60 {lab=vss}
+N 1360 60 1360 440 {lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -300 0 0 {name=M_p5 w=4u l=2u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+T {M_p5: one vbp unit: 5 uA
+into the vbnc diode} 1635 -240 0 0 0.2 0.2 {layer=8}
+N 1580 -300 1540 -300 {lab=vbp}
+C {lab_pin.sym} 1540 -300 0 0 {name=l11 lab=vbp}
+N 1620 -420 1620 -330 {lab=vdd}
+N 1620 -300 1660 -300 {lab=vdd}
+N 1660 -300 1660 -420 {lab=vdd}
+N 1620 -270 1620 -20 {lab=vbnc}
+N 1620 -20 1620 30 {lab=vbnc}
+C {lab_wire.sym} 1620 -120 3 0 {name=l12 lab=vbnc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 60 0 0 {name=M_nc w=1u l=4.5u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+T {M_nc: vbnc diode: W/L 0.22
+at 5 uA puts vbnc one NMOS
+Vdsat plus 0.15-0.2 V
+above vbn} 1675 120 0 0 0.2 0.2 {layer=8}
+N 1620 -20 1560 -20 {lab=vbnc}
+N 1560 -20 1560 60 {lab=vbnc}
+N 1560 60 1580 60 {lab=vbnc}
+N 1620 90 1620 440 {lab=vss}
+N 1620 60 1660 60 {lab=vss}
+N 1660 60 1660 440 {lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -300 0 0 {name=M_pc w=2u l=3.5u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+T {M_pc: vbpc diode: W/L 0.57
+at 5 uA puts vbpc one PMOS
+Vdsat plus 0.15-0.2 V
+below vbp} 1935 -240 0 0 0.2 0.2 {layer=8}
+N 1920 -420 1920 -330 {lab=vdd}
+N 1920 -300 1960 -300 {lab=vdd}
+N 1960 -300 1960 -420 {lab=vdd}
+N 1920 -270 1920 -230 {lab=vbpc}
+N 1920 -230 1920 30 {lab=vbpc}
+N 1920 -230 1860 -230 {lab=vbpc}
+N 1860 -230 1860 -300 {lab=vbpc}
+N 1860 -300 1880 -300 {lab=vbpc}
+C {lab_wire.sym} 1920 -80 3 0 {name=l13 lab=vbpc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 60 0 0 {name=M_n6 w=2u l=2u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+T {M_n6: one vbn unit: 5 uA
+out of the vbpc diode} 1975 120 0 0 0.2 0.2 {layer=8}
+N 1880 60 1840 60 {lab=vbn}
+C {lab_pin.sym} 1840 60 0 0 {name=l14 lab=vbn}
+N 1920 90 1920 440 {lab=vss}
+N 1920 60 1960 60 {lab=vss}
+N 1960 60 1960 440 {lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -300 0 0 {name=M_p4 w=4u l=4u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+T {M_p4: vbsf reference device
+of the convention (PMOS 4u/4u
+at 2.5 uA): the same L as the
+follower loads it mirrors into} 2235 -240 0 0 0.2 0.2 {layer=8}
+N 2220 -420 2220 -330 {lab=vdd}
+N 2220 -300 2260 -300 {lab=vdd}
+N 2260 -300 2260 -420 {lab=vdd}
+N 2220 -270 2220 -230 {lab=sf0}
+N 2220 -230 2220 -100 {lab=sf0}
+N 2220 -100 2220 30 {lab=sf0}
+N 2220 -230 2160 -230 {lab=sf0}
+N 2160 -230 2160 -300 {lab=sf0}
+N 2160 -300 2180 -300 {lab=sf0}
+C {lab_wire.sym} 2220 -40 3 0 {name=l15 lab=sf0}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 60 0 0 {name=M_n4 w=1u l=2u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+T {M_n4: half
+of M_n1:
+2.5 uA} 2275 250 0 0 0.2 0.2 {layer=8}
+N 2180 60 2140 60 {lab=vbn}
+C {lab_pin.sym} 2140 60 0 0 {name=l16 lab=vbn}
+N 2220 90 2220 440 {lab=vss}
+N 2220 60 2260 60 {lab=vss}
+N 2260 60 2260 440 {lab=vss}
+N 2220 -100 2380 -100 {lab=sf0}
+N 2380 -100 2380 -90 {lab=sf0}
+C {sg13g2_pr/rppd.sym} 2380 -60 0 0 {name=R_f1 w=0.5u l=480u body=vdd model=rppd spiceprefix=X b=0 m=1 hide_texts=true}
+N 2380 -30 2380 -10 {lab=sf1}
+C {sg13g2_pr/rppd.sym} 2380 20 0 0 {name=R_f2 w=0.5u l=480u body=vdd model=rppd spiceprefix=X b=0 m=1 hide_texts=true}
+N 2380 50 2380 70 {lab=sf2}
+C {sg13g2_pr/rppd.sym} 2380 100 0 0 {name=R_f3 w=0.5u l=480u body=vdd model=rppd spiceprefix=X b=0 m=1 hide_texts=true}
+N 2380 130 2380 150 {lab=sf3}
+C {sg13g2_pr/rppd.sym} 2380 180 0 0 {name=R_f4 w=0.5u l=480u body=vdd model=rppd spiceprefix=X b=0 m=1 hide_texts=true}
+N 2380 210 2380 240 {lab=sf4}
+N 2380 240 2520 240 {lab=sf4}
+N 2520 240 2520 210 {lab=sf4}
+C {sg13g2_pr/rppd.sym} 2520 180 2 1 {name=R_f5 w=0.5u l=480u body=vdd model=rppd spiceprefix=X b=0 m=1 hide_texts=true}
+N 2520 150 2520 130 {lab=sf5}
+C {sg13g2_pr/rppd.sym} 2520 100 2 1 {name=R_f6 w=0.5u l=480u body=vdd model=rppd spiceprefix=X b=0 m=1 hide_texts=true}
+N 2520 70 2520 50 {lab=sf6}
+C {sg13g2_pr/rppd.sym} 2520 20 2 1 {name=R_f7 w=0.5u l=480u body=vdd model=rppd spiceprefix=X b=0 m=1 hide_texts=true}
+N 2520 -10 2520 -30 {lab=sf7}
+C {sg13g2_pr/rppd.sym} 2520 -60 2 1 {name=R_f8 w=0.5u l=480u body=vdd model=rppd spiceprefix=X b=0 m=1 hide_texts=true}
+C {lab_wire.sym} 2380 -20 0 0 {name=l17 lab=sf1}
+C {lab_wire.sym} 2380 60 0 0 {name=l18 lab=sf2}
+C {lab_wire.sym} 2380 140 0 0 {name=l19 lab=sf3}
+C {lab_wire.sym} 2450 240 0 0 {name=l20 lab=sf4}
+C {lab_wire.sym} 2520 140 0 1 {name=l21 lab=sf5}
+C {lab_wire.sym} 2520 60 0 1 {name=l22 lab=sf6}
+C {lab_wire.sym} 2520 -20 0 1 {name=l23 lab=sf7}
+T {R_f1: 1 of 8} 2395 -68 0 0 0.2 0.2 {}
+T {R_f2: 2 of 8} 2395 12 0 0 0.2 0.2 {}
+T {R_f3: 3 of 8} 2395 92 0 0 0.2 0.2 {}
+T {R_f4: 4 of 8} 2395 172 0 0 0.2 0.2 {}
+T {R_f5: 5 of 8} 2535 172 0 0 0.2 0.2 {}
+T {R_f6: 6 of 8} 2535 92 0 0 0.2 0.2 {}
+T {R_f7: 7 of 8} 2535 12 0 0 0.2 0.2 {}
+T {R_f8: 8 of 8} 2535 -68 0 0 0.2 0.2 {}
+T {R_f1-R_f8: rppd, body vdd,
+w/l = 0.5u / 480u each
+(about 250 kohm each)} 2400 270 0 0 0.2 0.2 {}
+T {R_f1: filter resistor, 1 of 8 in series: 8 x 250 kohm
+= 2 Mohm; no DC current flows, so no drop. Drawn over
+an n-well tied to vdd (body pin on vdd), so its body
+capacitance moves with vdd like the filter capacitors:
+vbsf then follows a supply step and the followers'
+loads keep their current (FC-7).
+R_f2 ... R_f8: filter resistor, 2 ... 8 of 8} 2400 330 0 0 0.18 0.18 {layer=8}
+N 2520 -90 2520 -200 {lab=vbsf}
+N 2520 -200 2620 -200 {lab=vbsf}
+N 2620 -200 2760 -200 {lab=vbsf}
+N 2760 -200 3020 -200 {lab=vbsf}
+C {sg13g2_pr/cap_cmim.sym} 2620 -250 2 1 {name=C_f1 w=57.7u l=57.7u model=cap_cmim spiceprefix=X m=1 hide_texts=true}
+T {C_f1 cap_cmim
+57.7u x 57.7u
+(5.0 pF)} 2630 -300 0 0 0.2 0.2 {}
+N 2620 -200 2620 -220 {lab=vbsf}
+N 2620 -280 2620 -420 {lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 2760 -250 2 1 {name=C_f2 w=57.7u l=57.7u model=cap_cmim spiceprefix=X m=1 hide_texts=true}
+T {C_f2 cap_cmim
+57.7u x 57.7u
+(5.0 pF)} 2770 -300 0 0 0.2 0.2 {}
+N 2760 -200 2760 -220 {lab=vbsf}
+N 2760 -280 2760 -420 {lab=vdd}
+T {C_f1: 5.0 pF, half of the 10 pF filter cap: with 2 Mohm
+the corner is 8 kHz (limit 100 kHz) and tau 20 us, so two
+samples 2.1 us apart (phi1, phi2) differ by 14-18 uV rms
+of line noise (tt to ff_hot); to vdd so the follower
+loads keep their VSG when vdd moves.
+C_f2: 5.0 pF, other half (two plates within the kit's
+75 um side)} 2600 -170 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/cap_cpara.sym} 2920 -340 0 0 {name=C_fb C=60f model=cparasitic spiceprefix=X}
+T {C_fb: estimated
+bottom plate of
+C_f1, C_f2 to the
+substrate (about
+6700 um^2), on vdd} 2935 -270 0 0 0.18 0.18 {layer=8}
+N 2880 -420 2920 -420 {lab=vdd}
+N 2920 -420 2920 -370 {lab=vdd}
+N 2920 -310 2920 -290 {lab=vss}
+C {lab_pin.sym} 2920 -290 0 1 {name=l24 lab=vss}
