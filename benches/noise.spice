@@ -231,13 +231,34 @@ set devs = ( $devs rref r.xcref.r1 )
 set grp = ( $grp 12 12 )
 set cn = ( rst tx sel shr shs tsta tstb prst par pas pbr pbs pcf2 colsel )
 foreach c $cn
-  foreach w xm_ni xm_n1 xm_n2 xm_cx xm_no xm_nob
-    set devs = ( $devs n.xdut.xls_{$c}.{$w}.nsg13_hv_nmos )
-    set grp = ( $grp 13 )
+  * rst and tx: the cascoded row driver fpd_lsh on vrg; the others: fpd_ls on vdd
+  set hv = 0
+  strcmp e1 $c rst
+  strcmp e2 $c tx
+  if $e1 eq 0
+    set hv = 1
   end
-  foreach w xm_pi xm_p1 xm_p2 xm_cxb xm_po xm_pob
-    set devs = ( $devs n.xdut.xls_{$c}.{$w}.nsg13_hv_pmos )
-    set grp = ( $grp 13 )
+  if $e2 eq 0
+    set hv = 1
+  end
+  if $hv eq 1
+    foreach w xm_ni xm_nd xm_c1 xm_n1 xm_c2 xm_n2 xm_c3 xm_n3 xm_nc xm_no xm_d1 xm_d2 xm_d3
+      set devs = ( $devs n.xdut.xls_{$c}.{$w}.nsg13_hv_nmos )
+      set grp = ( $grp 13 )
+    end
+    foreach w xm_pi xm_pd xm_p1 xm_p2 xm_k1 xm_k2 xm_k3 xm_u xm_po xm_pc xm_cx xm_cg
+      set devs = ( $devs n.xdut.xls_{$c}.{$w}.nsg13_hv_pmos )
+      set grp = ( $grp 13 )
+    end
+  else
+    foreach w xm_ni xm_n1 xm_n2 xm_cx xm_no xm_nob
+      set devs = ( $devs n.xdut.xls_{$c}.{$w}.nsg13_hv_nmos )
+      set grp = ( $grp 13 )
+    end
+    foreach w xm_pi xm_p1 xm_p2 xm_cxb xm_po xm_pob
+      set devs = ( $devs n.xdut.xls_{$c}.{$w}.nsg13_hv_pmos )
+      set grp = ( $grp 13 )
+    end
   end
   set devs = ( $devs n.xk_{$c}.xb.xn0.nsg13_lv_nmos n.xk_{$c}.xb.xn1.nsg13_lv_nmos )
   set devs = ( $devs n.xk_{$c}.xb.xp0.nsg13_lv_pmos n.xk_{$c}.xb.xp1.nsg13_lv_pmos r.xk_{$c}.rc )
@@ -502,11 +523,23 @@ foreach c $cn
     end
   end
   let vt = {$pl}.v(xdut.{$c})
-  let vb = {$pl}.v(xdut.{$c}b)
-  if want eq 1
-    let bad = bad + (vt lt 0.9*vdc) + (vb gt 0.1)
+  * rst and tx (fpd_lsh, vrg levels) have no complement output
+  strcmp e1 $c rst
+  strcmp e2 $c tx
+  let isrt = ($e1 eq 0) + ($e2 eq 0)
+  if isrt gt 0
+    if want eq 1
+      let bad = bad + (vt lt 0.9*vdc)
+    else
+      let bad = bad + (vt gt 0.1)
+    end
   else
-    let bad = bad + (vt gt 0.1) + (vb lt 0.9*vdc)
+    let vb = {$pl}.v(xdut.{$c}b)
+    if want eq 1
+      let bad = bad + (vt lt 0.9*vdc) + (vb gt 0.1)
+    else
+      let bad = bad + (vt gt 0.1) + (vb lt 0.9*vdc)
+    end
   end
 end
 if bad gt 0

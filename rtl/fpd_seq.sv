@@ -11,10 +11,13 @@
 // Row table (FOYPD architecture, section 3 'Row sequence', with the design review's DR-1 to DR-3):
 //   sel 0-70 (off in test mode)       rst 1-5 and 71-75         tx 29-38 and 71-75
 //   shr 8-27                          shs 40-69                 tsta/tstb 7-70 (test mode)
-//   colsel 76-139                     prst 76-84 and 108-116    par 76-85 and 108-117
+//   colsel 87-106 and 119-138         prst 76-84 and 108-116    par 76-85 and 108-117
 //   pbs 76-85 and 119-138             pas 87-106 and 119-138    pbr 87-106 and 108-117
 //   pcf2 108-139                      vld_d 106                 vld_s 138
 //   dead ticks 86, 107, 118; prst opens one tick before the plate switches (84, 116).
+//   colsel joins the output line only in the two amplifying phases (phi2): the line holds the
+//   previous sample, and charge it brings to the OTA output then flows while C_f1 closes the
+//   loop, not while phi1 sets the charge on the summing node (design review FC-6).
 // Between rows the SC summing node must not float: from tick 140 until the difference phi1 of
 // the next row ends, prst, par and pbs stay on (prst to tick 84, par and pbs to tick 85) and
 // everything else is off. The same state holds after rst_n is released, before the first row.
@@ -78,7 +81,7 @@ module fpd_seq (
             shs    <= span(t, 40, 69);
             tsta   <= test_en && test_a && span(t, 7, 70);
             tstb   <= test_en && test_b && span(t, 7, 70);
-            colsel <= span(t, 76, 139);
+            colsel <= span(t, 87, 106) | span(t, 119, 138);
             // difference phi1 (held from the last row's tick 140), phi2, then the sum phase
             prst   <= span(t, 0, 84) || span(t, 108, 116) || t >= IDLE;
             par    <= span(t, 0, 85) || span(t, 108, 117) || t >= IDLE;

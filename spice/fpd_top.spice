@@ -11,8 +11,10 @@
 .subckt fpd_top pd_a pd_b col_a col_b vtest vref vout c_rst c_tx c_sel c_shr c_shs c_tsta c_tstb
 + c_prst c_par c_pas c_pbr c_pbs c_pcf2 c_colsel vdd vddd vrd vrg vss
 * row gates swing to vrg (hard reset, full transfer); every other control to vdd
-xls_rst c_rst rst rstb vddd vrg vss fpd_ls
-xls_tx c_tx tx txb vddd vrg vss fpd_ls
+* rst and tx: fpd_lsh, the cascoded row driver on vrg with its cascode rail vmid = vrd, so that no
+* oxide sees more than about 2.3 V with all supplies up (design review DR-11); no complement output
+xls_rst c_rst rst vddd vrg vrd vss fpd_lsh
+xls_tx c_tx tx vddd vrg vrd vss fpd_lsh
 xls_sel c_sel sel selb vddd vdd vss fpd_ls
 xls_shr c_shr shr shrb vddd vdd vss fpd_ls
 xls_shs c_shs shs shsb vddd vdd vss fpd_ls

@@ -24,7 +24,8 @@ class GtypError(Exception):
     pass
 
 
-POST_LOG = ROOT / "build/signoff/foypd.sim.chain/spec/chain/tt/post.log"
+SIM_OUT = ROOT / "build/gtyp"
+POST_LOG = SIM_OUT / "spec/chain/tt/post.log"
 
 
 def parse_sim(text):
@@ -56,10 +57,12 @@ def render(g):
 
 def measure():
     # signoff sim exits non-zero when a row misses, which a stale g_typ can cause; the gain is
-    # read from the run's own figures, and a run that gave none fails here
+    # read from the run's own figures, and a run that gave none fails here. --schematic: g_typ is
+    # the schematic's gain, also where the configuration simulates a drawn core extracted
     if POST_LOG.exists():
         POST_LOG.unlink()
-    r = subprocess.run(["signoff", "sim", "signoff/foypd.toml", "chain", "--corner", "tt"],
+    r = subprocess.run(["signoff", "sim", "signoff/foypd.toml", "chain", "--corner", "tt",
+                        "--schematic", "--out", str(SIM_OUT)],
                        cwd=ROOT, capture_output=True, text=True)
     try:
         text = POST_LOG.read_text()

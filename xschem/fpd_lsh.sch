@@ -6,9 +6,10 @@ S {}
 E {}
 P 4 5 0 -320 2500 -320 2500 1200 0 1200 0 -320 {}
 T {fpd_lsh: rst/tx row driver, 1.2 V logic to vddh = vrg (3.6 V), cascoded from vmid = vrd (2.0 V)} 40 -290 0 0 0.6 0.6 {}
-T {out follows in. With all supplies up no oxide sees more than about 2.3 V: the PMOS cascodes (gate vddd) stop x, xb and pg
-at about 1.6 V, and the NMOS cascodes and the output cascodes (gate vmid) keep the low side and the output stack within 2 V.
-Power-on low in either supply order (M_cx, M_cg). vddd and vmid reach the cascode gates by label.} 40 -220 0 0 0.3 0.3 {layer=13}
+T {out follows in. With all supplies up no oxide sees more than vrg - vddd (2.3-2.5 V): the PMOS cascodes (gate vddd) stop x, xb
+and pg at about 1.6 V, and the NMOS cascodes and the output cascodes (gate vmid) keep the low side and the output stack within 2 V.
+Power-on low in either supply order (M_cx, M_cg). vddd and vmid reach the cascode gates by label. While vddd is absent and vrg is up,
+the gates of M_k1, M_k2, M_k3 sit at 0 V and their oxides see vrg.} 40 -220 0 0 0.3 0.3 {layer=13}
 C {iopin.sym} 40 0 0 1 {name=p1 lab=vddh}
 C {iopin.sym} 40 300 0 1 {name=p2 lab=vddd}
 C {ipin.sym} 40 475 0 0 {name=p3 lab=in}
@@ -88,9 +89,9 @@ N 820 120 960 120 {lab=x}
 N 960 120 1140 30 {lab=x}
 N 1140 30 1180 30 {lab=x}
 T {M_p2, M_p1 0.5/0.5: weak
-latch pull-ups; each branch
-beats them 4x at ss_cold
-(1 um still writes)} 600 -80 0 0 0.2 0.2 {layer=8}
+latch pull-ups (W/L 1 against
+6 for M_k1, M_k2); twice as
+wide still writes at ss_cold} 600 -80 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 250 0 0 {name=M_k1 w=3u l=0.5u model=sg13_hv_pmos spiceprefix=X ng=1 m=1 hide_texts=true}
 C {lab_pin.sym} 780 250 0 0 {name=l7 lab=vddd}
 N 820 250 860 250 {lab=x}

@@ -183,8 +183,8 @@ C {sg13g2_pr/cap_cmim.sym} 1560 -30 0 0 {name=C_c w=44.72u l=44.72u model=cap_cm
 T {C_c cap_cmim
 44.72u x 44.72u
 (3.0 pF)} 1575 -58 0 0 0.2 0.2 {}
-T {C_c: 3 pF output load (one scnet
-capacitor unit): with the line and
+T {C_c: 3 pF output load (cap_cmim,
+44.72 um square): with the line and
 next stage it halves the closed-loop
 noise bandwidth of phi2 (noise ~
 kT NG/C_load); the loop's time

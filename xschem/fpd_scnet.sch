@@ -6,7 +6,7 @@ S {}
 E {}
 P 4 5 -100 -620 2640 -620 2640 1460 -100 1460 -100 -620 {}
 T {fpd_scnet: charge-domain pair difference and sum network} 0 -590 0 0 0.6 0.6 {}
-T {C_A = C_B = 6 pF, C_f1 = C_f2 = 3 pF, all of identical 3 pF cap_cmim units (44.72 um square, 2000 um^2 at 1.5 fF/um^2), so C_A/C_f1 = 2 and C_A/(C_f1 + C_f2) = 1
+T {C_A = C_B = 3 pF, C_f1 = C_f2 = 1.5 pF, all of identical 1.5 pF cap_cmim units (31.62 um square, 1000 um^2 at 1.5 fF/um^2), so C_A/C_f1 = 2 and C_A/(C_f1 + C_f2) = 1
 are ratios of unit counts. Top plates (c0) on the summing node inn; the MIM bottom plates face the low-impedance side (followers, OTA output).
 Plate switches: transmission gates on the bottom-plate side (1.2-2.3 V), opened after prst (bottom-plate sampling), so their injection lands on a floating plate.
 The OTA (fpd_ota) closes the loop from inn to out outside this cell.} 0 -540 0 0 0.3 0.3 {layer=13}
@@ -60,8 +60,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 640 140 2 0 {name=M_arp w=4u l=0.5u model=sg13_hv
 T {M_arp: par PMOS: gate at vdd so
 L >= 0.5 um; 4 um holds the TG
 under 10 kohm up to 2.3 V at
-ss_cold, (2 k + 10 k) x 6 pF =
-72 ns, 14 time constants in a
+ss_cold, (2 k + 10 k) x 3 pF =
+36 ns, 28 time constants in a
 1 us phase} 420 12 0 0 0.18 0.18 {layer=8}
 N 620 0 620 110 {lab=ra}
 N 40 -60 700 -60 {lab=parb}
@@ -161,23 +161,22 @@ N 800 300 800 460 {lab=na}
 N 800 460 800 540 {lab=na}
 N 800 540 800 580 {lab=na}
 C {lab_wire.sym} 800 380 3 0 {name=l5 lab=na}
-C {sg13g2_pr/cap_cmim.sym} 1000 300 1 0 {name=C_A1 w=44.72u l=44.72u model=cap_cmim spiceprefix=X m=1 hide_texts=true}
-T {C_A1 cap_cmim 44.72u x 44.72u (3.0 pF)} 880 262 0 0 0.18 0.18 {}
-T {C_A1: C_A, first 3 pF unit: 6 pF
-total halves the follower noise that
-phi1 freezes on it (kT/C_A) against
-the first cut's 3 pF} 830 170 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1000 300 1 0 {name=C_A1 w=31.62u l=31.62u model=cap_cmim spiceprefix=X m=1 hide_texts=true}
+T {C_A1 cap_cmim 31.62u x 31.62u (1.5 pF)} 880 262 0 0 0.18 0.18 {}
+T {C_A1: C_A, first 1.5 pF unit: 3 pF
+total sets the kT/C and frozen-noise
+terms of the noise budget} 830 170 0 0 0.18 0.18 {layer=8}
 N 800 300 970 300 {lab=na}
 N 1030 300 1200 300 {lab=inn}
-C {sg13g2_pr/cap_cmim.sym} 1000 460 1 0 {name=C_A2 w=44.72u l=44.72u model=cap_cmim spiceprefix=X m=1 hide_texts=true}
-T {C_A2 cap_cmim 44.72u x 44.72u (3.0 pF)} 880 422 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 460 1 0 {name=C_A2 w=31.62u l=31.62u model=cap_cmim spiceprefix=X m=1 hide_texts=true}
+T {C_A2 cap_cmim 31.62u x 31.62u (1.5 pF)} 880 422 0 0 0.18 0.18 {}
 T {C_A2: C_A, second unit} 880 400 0 0 0.18 0.18 {layer=8}
 N 800 460 970 460 {lab=na}
 N 1030 460 1200 460 {lab=inn}
-C {sg13g2_pr/cap_cpara.sym} 800 610 0 0 {name=C_pa C=43f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 800 610 0 0 {name=C_pa C=26f model=cparasitic spiceprefix=X}
 T {C_pa: C_A bottom plate (Metal5)
 to substrate: 2 x (7.1 aF/um^2 x
-2000 um^2 + 27.5 aF/um x 179 um),
+1000 um^2 + 27.5 aF/um x 126 um),
 kit extraction table, plus 5 fF
 of switch wiring} 880 540 0 0 0.18 0.18 {layer=8}
 N 800 640 800 650 {lab=vss}
@@ -187,18 +186,18 @@ N 800 1000 800 1160 {lab=nb}
 N 800 1160 800 1240 {lab=nb}
 N 800 1240 800 1280 {lab=nb}
 C {lab_wire.sym} 800 1080 3 0 {name=l7 lab=nb}
-C {sg13g2_pr/cap_cmim.sym} 1000 1000 1 0 {name=C_B1 w=44.72u l=44.72u model=cap_cmim spiceprefix=X m=1 hide_texts=true}
-T {C_B1 cap_cmim 44.72u x 44.72u (3.0 pF)} 880 962 0 0 0.18 0.18 {}
-T {C_B1: C_B, first 3 pF unit: equal
+C {sg13g2_pr/cap_cmim.sym} 1000 1000 1 0 {name=C_B1 w=31.62u l=31.62u model=cap_cmim spiceprefix=X m=1 hide_texts=true}
+T {C_B1 cap_cmim 31.62u x 31.62u (1.5 pF)} 880 962 0 0 0.18 0.18 {}
+T {C_B1: C_B, first 1.5 pF unit: equal
 to C_A so the A and B gains match} 830 900 0 0 0.18 0.18 {layer=8}
 N 800 1000 970 1000 {lab=nb}
 N 1030 1000 1200 1000 {lab=inn}
-C {sg13g2_pr/cap_cmim.sym} 1000 1160 1 0 {name=C_B2 w=44.72u l=44.72u model=cap_cmim spiceprefix=X m=1 hide_texts=true}
-T {C_B2 cap_cmim 44.72u x 44.72u (3.0 pF)} 880 1122 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1160 1 0 {name=C_B2 w=31.62u l=31.62u model=cap_cmim spiceprefix=X m=1 hide_texts=true}
+T {C_B2 cap_cmim 31.62u x 31.62u (1.5 pF)} 880 1122 0 0 0.18 0.18 {}
 T {C_B2: C_B, second unit} 880 1100 0 0 0.18 0.18 {layer=8}
 N 800 1160 970 1160 {lab=nb}
 N 1030 1160 1200 1160 {lab=inn}
-C {sg13g2_pr/cap_cpara.sym} 800 1310 0 0 {name=C_pb C=43f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 800 1310 0 0 {name=C_pb C=26f model=cparasitic spiceprefix=X}
 T {C_pb: C_B bottom plate, as C_A} 880 1300 0 0 0.18 0.18 {layer=8}
 N 800 1340 800 1350 {lab=vss}
 C {lab_pin.sym} 800 1350 0 0 {name=l8 lab=vss}
@@ -213,28 +212,28 @@ N 1200 1000 1200 1160 {lab=inn}
 N 1200 1160 1200 1220 {lab=inn}
 C {sg13g2_pr/cap_cpara.sym} 1200 1250 0 0 {name=C_wi C=15f model=cparasitic spiceprefix=X}
 T {C_wi: estimated wiring of the summing
-node: five top plates, the OTA gate and
+node: six top plates, the OTA gate and
 the reset switch, about 100 um} 1280 1230 0 0 0.18 0.18 {layer=8}
 N 1200 1280 1200 1300 {lab=vss}
 C {lab_pin.sym} 1200 1300 0 0 {name=l9 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1400 60 3 0 {name=C_F1 w=44.72u l=44.72u model=cap_cmim spiceprefix=X m=1 hide_texts=true}
-T {C_F1 cap_cmim 44.72u x 44.72u (3.0 pF)} 1280 22 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 60 3 0 {name=C_F1 w=31.62u l=31.62u model=cap_cmim spiceprefix=X m=1 hide_texts=true}
+T {C_F1 cap_cmim 31.62u x 31.62u (1.5 pF)} 1280 22 0 0 0.18 0.18 {}
 T {C_F1: C_f1 = one unit: difference gain C_A/C_f1 = 2;
-3 pF halves the reset kT/C power (kT C_Sigma/C_f1^2)
-and raises the OTA's load, which lowers its
-integrated noise} 1230 -80 0 0 0.18 0.18 {layer=8}
+1.5 pF: 3 pF units (read-noise attempt 3) left
+the followers too slow to recharge 6 pF in the
+sum phase's 1 us phi1 (docs/failures.md)} 1230 -80 0 0 0.18 0.18 {layer=8}
 N 1200 60 1370 60 {lab=inn}
 N 1430 60 1620 60 {lab=out}
 N 1620 60 1960 60 {lab=out}
-C {sg13g2_pr/cap_cpara.sym} 1620 120 0 0 {name=C_pf1 C=19f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1620 120 0 0 {name=C_pf1 C=11f model=cparasitic spiceprefix=X}
 T {C_pf1: C_f1 bottom plate
 (Metal5) to substrate:
-one unit, 14.2 + 4.9 fF} 1700 95 0 0 0.18 0.18 {layer=8}
+one unit, 7.1 + 3.5 fF} 1700 95 0 0 0.18 0.18 {layer=8}
 N 1620 60 1620 90 {lab=out}
 N 1620 150 1620 170 {lab=vss}
 C {lab_pin.sym} 1620 170 0 0 {name=l10 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1400 260 3 0 {name=C_F2 w=44.72u l=44.72u model=cap_cmim spiceprefix=X m=1 hide_texts=true}
-T {C_F2 cap_cmim 44.72u x 44.72u (3.0 pF)} 1280 222 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 260 3 0 {name=C_F2 w=31.62u l=31.62u model=cap_cmim spiceprefix=X m=1 hide_texts=true}
+T {C_F2 cap_cmim 31.62u x 31.62u (1.5 pF)} 1280 222 0 0 0.18 0.18 {}
 T {C_F2: C_f2 = one unit: with C_f1,
 sum gain C_A/(C_f1 + C_f2) = 1} 1230 160 0 0 0.18 0.18 {layer=8}
 N 1200 260 1370 260 {lab=inn}
@@ -242,7 +241,7 @@ N 1430 260 1480 260 {lab=nf}
 N 1480 260 1580 260 {lab=nf}
 N 1580 260 1760 260 {lab=nf}
 C {lab_wire.sym} 1530 260 0 0 {name=l11 lab=nf}
-C {sg13g2_pr/cap_cpara.sym} 1480 320 0 0 {name=C_pf2 C=22f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1480 320 0 0 {name=C_pf2 C=14f model=cparasitic spiceprefix=X}
 T {C_pf2: C_f2 bottom
 plate, one unit, plus
 3 fF of wiring to

@@ -63,7 +63,7 @@ module tb_fpd_seq;
         idle_v[11] = 1'b1;
         edges(11, 86, 119, 139, 140);  // pbs to 85, 119-138, from 140
         edges(12, 108, 140, -1, -1);  // pcf2 108-139 (DR-1)
-        edges(13, 76, 140, -1, -1);  // colsel 76-139
+        edges(13, 87, 107, 119, 139);  // colsel 87-106, 119-138 (the phi2 phases)
         edges(14, 106, 107, -1, -1);  // vld_d 106
         edges(15, 138, 139, -1, -1);  // vld_s 138
     end

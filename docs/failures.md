@@ -71,18 +71,103 @@ schematic (signoff sim at the corner named) unless a line says otherwise.
 
 ## Read noise
 
-- **Read noise 498-542 uV rms against 450 at 85 C (estimate, schematic, every corner).** The
-  budget of the plan counted thermal noise only: the pixel source follower's 1/f noise (2/0.6 um,
-  about 90 uV at each hold node after the CDS weighting), the followers' 1/f noise frozen in phi1,
-  and the OTA's thermal noise at a noise gain of 5 in phi2 were not in it (n_pixel 292, n_phi1 160
-  and n_phi2 244 uV at tt against budgets of 170, 121 and 140). Not mended in this cut; the ways
-  out are a larger pixel follower, longer follower loads, more input-pair gm for the OTA's current
-  and hold capacitors above 1 pF. The row stays open in signoff/pending with its figure.
-- **The noise bench found no operating point in its static states at ff_hot**, and in the phi2
-  state landed on the reference's zero-current solution. Cause: nearly floating nodes held only by
-  current-source aids; the self-biased reference's second DC solution. Fix: bench DC sources
-  through 100 Gohm set by iteration, .nodeset on the bias lines, and a check of vbn and vdd - vbp
-  in every state.
-- **A 10 Gohm bench DC path on the summing node added about 150 uV below 10 Hz in .noise.** Its
-  noise current integrates on C_f1 in a static analysis. Fix: the noise bench raises that path
-  to 10 Pohm and holds vout at vref in phi2 with a noiseless bench servo.
+Every figure in this section is the noise bench's estimate (.noise in static states plus kT/C by
+hand) on the schematic, at 85 C, from `signoff sim` of that bench at the corner named. Terms in
+order: holds, pixel, SC reset, phi1, phi2, bias.
+
+- **Attempt 1 (first cut): 498-542 uV rms against 450.** The plan's budget counted thermal noise
+  only; the pixel follower's and the column followers' noise and the OTA's thermal noise at a
+  noise gain of 5 were over their lines (tt: 281, 292, 136, 160, 244, 60; 518.5 uV).
+- **Attempt 2: pixel follower 4/1.2 um (4x the area), column followers 20/4 um and loads 16/4 um
+  (4x), vbsf reference 4/4 um. 519.1 uV at tt, 549.5 at ff_hot: no gain.** tt terms: 279.9,
+  309.3, 128.8, 146.0, 229.7, 69.4. Cause: the follower terms are mostly thermal (kT/C of the
+  bus and of C_A, C_B), not 1/f; and the larger column follower couples its own output noise
+  back onto the tracking hold node through its gate-source capacitance (the track-state
+  hold-follower group rose from 70 to 137 uV at vout). Kept: the larger followers halve their
+  offset (docs/offset.md).
+- **Attempt 3: C_A = C_B = 6 pF and C_f1 = C_f2 = 3 pF (reset kT/C and frozen follower noise
+  halved in power), a 3 pF load at the OTA output (its closed-loop noise bandwidth), pixel
+  follower 6/1.8 um with its gate as the floating-diffusion capacitance. 514.8 uV at ff_hot
+  with the doubled capacitors alone (294.9, 328.2, 95.8, 119.5, 200.6, 81.4); 485.3 uV at tt
+  with all of it (279.8, 323.2, 91.3, 111.4, 165.0, 68.7).** Still over 450. The doubled SC
+  capacitors then broke the chain: the column follower, a PMOS source follower that can only
+  pull up with its 10 uA load, did not recharge 6 pF within the 1 us of the sum phase's phi1
+  (ra 2.9 mV short when prst opens at tick 116), so V_s read 2.9 % low and main_typ missed
+  (1.17 % at tt). The capacitors went back to 3 pF and 1.5 pF; the OTA load and the pixel
+  follower stay. The row stays open with its best figure (485.3 uV at tt, attempt 3) in
+  signoff/pending. What is left: the two terms at the floor of kT/C (holds at 1 pF, 280-295 uV,
+  and the bus sampling in the pixel term) take 380 of the 450 uV between them; hold capacitors
+  above 1 pF or column followers with a strong pull-up (so that C_A, C_B can grow) are the
+  ways on, each outside this issue's drawn core.
+- **The noise bench found no operating point in its phi2 state at ff_hot with the OTA's 3 pF
+  load**: source stepping ended with vout 4.6 mV off vref (the deck stops past 3 mV), and a
+  100 times stronger servo made the transient operating point fail. Not mended; the deck ran
+  at tt on the schematic core.
+
+## Recovery (FC-6, FC-7)
+
+- **A row after an overload read 3.0 mV low (tt, recovery bench).** Cause: the output line and
+  the next stage's 2.5 pF held the previous row's sum (2.16 V clipped, 1.88 V ordinary); colsel
+  joined it to the OTA output at tick 76, in phi1, so the OTA and the column followers were still
+  recovering from that charge when prst opened at tick 84 (ra 0.56 mV and inn 0.31 mV off).
+  A reset switch on C_f2's floating plate was tried first and changed nothing (0.54 mV to
+  3.06 mV: the floating plate carries no charge into V_d). Fix: colsel only in the two phi2
+  phases (ticks 87-106 and 119-138), where the charge the line brings flows from the OTA output
+  with C_f1 closing the loop: 0.54 mV. The same memory made every difference depend on the
+  previous row's sum by about 1 %.
+- **A 100 mV supply step between the phases moved V_d by 10.0 mV (tt).** Cause: the vbsf filter's
+  resistors had their body capacitance to ground, so vbsf followed vdd only through the filter
+  capacitors, and the four followers' loads changed current together between phi1 and phi2
+  (times 4 at V_d). Fix: the resistors on an n-well at vdd: 2.97 mV. The rest (OTA and
+  follower supply rejection) is not found yet; the aim of 1 mV stays open in signoff/pending.
+
+## Level shifters
+
+- **fpd_lsh rising edge 8-34 ns (first cut, ss_cold).** The PMOS cascodes had their n-well at
+  vrg, so body effect left the output PMOS's gate at 2.2 V (about 1.3 V of drive), and the latch
+  charged the idle branch through its cascode before the output PMOS turned on. Fix: own n-wells
+  for the cascodes (gate about 1.6 V) and a pre-driver M_u with its own branch for the output
+  PMOS: rise 2.7-3.7 ns, delay 7.9-9.0 ns (ls_block, schematic).
+- **fpd_lsh latch node fell to 0.08 V at ss_cold (3.5 V across the latch PMOS).** The low node
+  was held only by the cascode's subthreshold current, and the 10 Tohm simulation shunt outweighed
+  the cold leakage. Fix: floor clamps M_d1-3, diodes from vmid, which hold x, xb and pg above
+  about 1 V.
+- **fpd_lsh came up with out high when vrg rose before vddd.** With vddd at 0 V the PMOS cascodes
+  tied x and xb to the branch capacitances and a 2/1 um MOS capacitor on x did not steer the
+  latch. Fix: M_cx 4/1 um; out stays under 0.2 V during the ramps in both orders at every corner.
+- **fpd_ls at vdd reaches 3.80 V at ff_hot, 0.2 V beyond the rail.** When one latch node falls
+  it couples through the cross-coupled PMOS's gate-drain capacitance into the other node while
+  that node's NMOS turns off (xb -0.20 V, x -0.11 V). Not mended (signoff/pending, DR-11).
+
+## Drawn core
+
+- **The drawn core's held signal drifted: core_settling 1.74 % at ss_cold against 0.2 % (0.017 %
+  on the schematic).** The photodiode node ramps at 60 mV/us under 300 pA, and its port wiring (a
+  Metal3 pad, Metal2 on M_tx's contacts) coupled 0.06 fF into the floating diffusion. Fix: pd on
+  Metal1 only, M_tx without Metal2 on its contacts and a Metal1 strip on tx over its gate: 0.003 fF,
+  core_settling 0.100 % (extracted).
+- **The hold nodes coupled to each other: 6.2 fF between R and S of one column, 2.5 fF between
+  A_S and B_R, against 1 pF.** The h lines ran side by side unshielded and the full-width
+  TopMetal1 plates of neighbouring MIM units faced each other. Fix: vss Metal4 lines between the
+  h lines and a 15 %-wide TopMetal1 strip over each MIM: 1.3 fF and 0.6 fF.
+- **The hold nodes' wiring to vss differed, 37 to 43 fF.** Each unit's stub was only as long as
+  the way to its own line. Fix: all stubs drawn alike across the column: 43.6-44.1 fF.
+- **DRC minimum-area errors (M1.d, M2.d) in the generators' devices.** Unused gate contact pads
+  of devices with L of 0.6 um or less, and the contacts of narrow devices, are under the minimum
+  metal area. Fix: Metal2 on the unused pads and beside the narrow contacts.
+
+## Layout checks
+
+- **Gaps between two wide lines went unmeasured.** The first cut of the project's wide-metal
+  check, like the kit's own M1.e, Mn.e, M1.f, Mn.f and TM2.bR, ran a shielded separation check of
+  the metal against its wide part; each wide line's own metal shielded the facing line, so two
+  0.4 um Metal1 lines at 0.21 um passed. Fix: the check runs unshielded; a test draws two wide
+  lines at 0.21 um.
+
+## Leaf drawings
+
+- **The bias start-up chain's nodes came out as net1-net7 instead of u1-u7.** xschem names nets
+  from label and pin instances only. Fix: a lab_wire on every named internal node; each drawn
+  netlist compared with the typed-out one.
+- **Schematic PNGs came out blank for the bias drawing.** ImageMagick's own SVG renderer stops at
+  "vector graphics nested too deeply". Fix: render with rsvg-convert, then reduce with convert.

@@ -18,7 +18,7 @@ the README's results table.
 | DR-8 | a wrong gain or polarity would pass | `make gtyp` fails outside 1.80-2.00; tests/test_gtyp.py regenerates g_typ at tt and fails beyond 0.2 %, and rejects 1.46 and -1.95; chain.err_pct also holds the SC stage to gains 2 and 1 from the follower outputs; tests/test_measure.py catches a factor of 2 in g_typ and a turned sign | g_typ = 1.99913 (schematic, tt, make gtyp); CI regenerates it |
 | DR-9 | test-mode gain had no budget | test levels 0.70/0.50 V, sinks off on the driven bus; testmode bench at every corner | gains within 0.11 % of g_typ and offsets within 0.15 mV at every corner (run A) |
 | DR-10 | the start-up row could not fail | startup bench: reference from an operating point forced on by .nodeset, two 100 us ramps, and a third run from the zero-current state at steady vdd that voids the run if the reference never starts (a copy without the start-up device was seen to start on the ramps alone) | settle_us 0 us at every corner and the zero-state run starts in 2.1 us at tt (run A) |
-| DR-11 | oxides above their 3.3 V rating | benches/ls_block.spice prints the largest VGS and VGD of the shifter at ff_hot; every device at full vdd or vrg has L >= 0.6 um (N) or 0.5 um (P) | open: the rst and tx shifters at vrg = 3.6 V put 3.6 V on their latch PMOS, output inverters and power-on capacitors, up to 3.80 V with edge overshoot at ff_hot (schematic, ls_block); the cascode from the 2.0 V rail is not built. Listed in signoff/pending |
+| DR-11 | oxides above their 3.3 V rating | rst and tx driven by fpd_lsh (cascoded from vrd, PMOS cascodes at vddd); benches/ls_block.spice prints the largest VGS, VGD and VGB of both shifters at each corner; `make oxide` prints every device's over a chain run at ff_hot | fpd_lsh with all supplies up: at most 2.30 V at ff_hot, 2.41 V at tt, 2.52 V at ss_cold (ls_block, schematic); 3.6 V on its PMOS cascodes only while vrg is up and vddd absent. make oxide (ff_hot, the shifters schematic): 148 of 341 devices over 3.3 V, none in fpd_lsh, all at vdd = 3.6 V or over by VGB only with the channel inverted (docs/oxide.md). Open in signoff/pending |
 | DR-12 | the stability bench had no DC point | stability bench: operating point from the reset state with a bench-only 1 Gohm DC path, printed as dcpath_hz and dcpath_dec; the deck fails below 3 decades; a known-answer loop checks the probe arithmetic | 4.8 decades at tt; pm_deg at least 92.7 deg at every corner (run A) |
 | DR-13 | the CI time estimate left out most of the extra runs | the README's table of measured bench times at ss_cold | run A took 38 minutes on 8 cores (aim 30); a linearity run (15.8 min) is the longest |
 | R2-1 | the SC summing node floated between rows, so the first difference after a pause could be wrong | rtl/fpd_seq.sv holds the difference phi1 state (prst, par, pbs on, colsel off) from tick 140 until the next row's phi1 ends, and after reset; tests/test_seq.py checks that state; the stability bench has it as the idle state, one of the states whose worst phase margin is stability.pm_deg (row ota_stability) | Icarus bench 0 failures (CI); idle-state phase margin 108 deg at tt (signoff sim stability); pm_deg over all states at least 92.7 deg (run A) |
@@ -27,3 +27,22 @@ Lower-severity items of the review: the level shifters come up with their output
 MOS capacitors on the latch nodes; ls_block shows out under 0.1 uV after either supply order at
 every corner, schematic), and the sequencer holds every control off while rst_n is low
 (tests/test_seq.py).
+
+## Review of the first cut
+
+| id | finding | covered by | result |
+|---|---|---|---|
+| FC-1 | the leaf schematics were netlists in disguise | every leaf is a drawn xschem schematic (xschem/*.sch, pictures in docs/schematics/); the typing script and device lists are removed; each drawn netlist was compared once with the typed-out one, device by device and net by net | all eight equal (ports, devices, parameters, nets); fpd_lsh (new) drawn directly |
+| FC-2 | read noise over its limit | three recorded attempts in docs/failures.md, noise bench (signoff sim) | open: best 485.3 uV at tt, 85 C (attempt 3, estimate, schematic); with the core extracted the deck cannot name the core's devices and does not run in CI. In signoff/pending |
+| FC-3 | test-mode offset fails per column under mismatch | larger column followers (80 um^2) and OTA input pair and mirror (docs/offset.md, hand estimate 3.0 mV against 5.9 mV for the first cut) | the 100-sample runs at each corner and the test-mode yield are not run (signoff/pending, offset_yield); CI's fpn row at tt is in the README |
+| FC-4 | fpn_offset met without statistical margin | as FC-3 | as FC-3 |
+| FC-5 | the transfer gate over an overexposed photodiode | benches/oxide.spice: pixel A at 3 nA, tx - pd_a and its time above 3.3 V | pd_a falls to -0.25 V; tx - pd_a at most 2.54 V, 0 ns above 3.3 V: the channel lifts the photodiode during the tx edge (bench photodiode model, make oxide at ff_hot, schematic shifters). No change made |
+| FC-6 | overload memory | recovery bench, row overload_recovery (max 1 mV, every corner, the project's configuration) | cause: the output line's charge joined the OTA in phi1; colsel now only in the phi2 phases: 0.54 mV at tt (signoff sim recovery, 6 pF SC capacitors, schematic core); the CI figures are in the README |
+| FC-7 | supply steps between the phases reach vout times 4 | recovery bench, row supply_step (1 mV) | vbsf filter resistors on an n-well at vdd: 9.97 to 2.97 mV per 100 mV at tt (signoff sim recovery, schematic core); open against the 1 mV aim (signoff/pending) |
+| FC-8 | the start-up figure read only the supply ramps | startup bench: settle_us is the worst of the two ramps and the zero-state start | 2.07 us at tt (the zero-state start; signoff sim startup, schematic) |
+| FC-9 | small slips | the sink's comment states its 0.65-0.77 V overdrive (benches/sink_block.spice: it leaves saturation at 0.48 V at ss_cold, below the 0.53 V bottom of the linear range); the README states when the next stage samples vout; the testmode header | sink_block at ss_cold and tt (signoff sim, schematic) |
+| core | the drawn core (layout/fpd_core.tcl) | `signoff run signoff/core.toml`: drc, lvs, pex and core_settling on the extracted core alone; tools/ihp_rules.py on its GDS (LU.b, wide-metal spacing) in make test | no DRC violation, LVS match (42 devices, 25 ports), 385.3 fF of wiring, core_settling 0.100 % at ss_cold (extracted); LU.b worst 6.7 um, no wide-metal spacing violation (CI) |
+
+The kit's deck flags LU.b only where no grown tie touches an N+ shape at all, and its shielded
+wide-spacing checks miss a gap between two wide lines; tools/ihp_rules.py checks every part of
+each N+ area and measures the gaps between wide lines (its tests draw both cases).
