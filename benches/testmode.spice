@@ -19,8 +19,9 @@ FOYPD test-mode bench: a known step from the test pin onto each bus, read at the
 *   the injection switches close (tick 7), and returns it to 0 V at tick 70 + 40 ns, after shs
 *   has opened (end of tick 69) and before the switches open (end of tick 70): a bus is released
 *   at ground. The undriven bus keeps its sink, which holds it at ground; a bus released at
-*   0.5-0.7 V would only slew down under its sink (6 uA on about 1.5 pF: some 4 mV/us, by hand),
-*   about 17 mV between the two samples of the next row that leaves it undriven.
+*   0.5-0.7 V would slew down under its sink (6 uA on about 1.5 pF: some 4 V/us, by hand) and
+*   reach ground within about 0.2 us, well before the samples of the next row that leaves it
+*   undriven.
 .include $ROOT/benches/inc/env.spice
 .include $ROOT/benches/g_typ.spice
 .param t0 = 1.051u trow = 20u tk = 100n

@@ -17,9 +17,11 @@ so V_d = vref + 2 G_f (Delta_A - Delta_B); in the sum phase both swing the same 
 the feedback capacitance, V_s = vref + G_f (Delta_A + Delta_B). A brighter A drives V_d above
 vref, swapping the pixels flips it, equal light gives vref.
 
-Status: **first cut, schematic.** Every block exists as transistors and the whole chain runs
-with its sequencer in the loop at every corner; the drawn core, the real-number model, the
-logic's own bench and flow, and the planted faults are not built yet (see Open items).
+Status: **core drawn; its return into the chain does not pass yet** (docs/failures.md, last section). Every block exists as transistors and the whole chain runs
+with its sequencer in the loop at every corner. The core (the pixel pair and its two CDS columns)
+is drawn in Magic Tcl, passes the kit's DRC and LVS, and every chain bench simulates it as
+extracted; the rest of the chain is schematic. The real-number model, the logic's own bench and
+flow, and the planted faults are not built yet; read noise is open (see Open items).
 
 ## Block diagram
 
@@ -36,7 +38,7 @@ logic's own bench and flow, and the planted faults are not built yet (see Open i
                       | colsel
                      vout (output line + next stage)
  [fpd_bias] constant-gm reference with start-up, filtered follower bias
- [fpd_ls] x14: 1.2 V controls -> vdd (vrg = 3.6 V for rst, tx)
+ [fpd_ls] x12: 1.2 V controls -> vdd;  [fpd_lsh] x2: rst, tx -> vrg = 3.6 V, cascoded from vrd
  rtl/fpd_seq.sv: the row sequence (1.2 V logic)
 ```
 
@@ -85,20 +87,24 @@ of .noise integrals in the held states plus the sampled kT/C terms, added by han
 
 ## Commands
 
-    make sim     # the chain at typical: prints its figures, plots vout over three frames (docs/chain_tt.png)
-    make test    # all of CI: netlists, unit tests, signoff run on every configuration, the open list
+    make sim     # the chain at typical: prints its figures, plots vout over three frames (build/chain_tt.png)
+    make test    # all of CI: netlists, layout, unit tests, the IHP rules script, signoff run on every configuration, the open list
+
+Both do their own set-up on a fresh clone: the Python packages they import (pytest, matplotlib,
+klayout) go into a virtual environment under build/venv, made on first use.
 
 `make test` needs **signoff**, the sign-off command installed on this machine (`signoff help`);
 the project does not supply or test it. Its last line is the verdict, and **only SIGNOFF PASS is
 signed off**: SIGNOFF OPEN means every failing item is on the open list `signoff/pending`, which
-CI prints. Other tools: ngspice (45, with OSDI and XSPICE d_cosim), xschem, Icarus Verilog, the
-IHP SG13G2 kit in `$PDK_ROOT`, Python 3 with pytest and matplotlib (`.ci/run` installs the Python
-packages in build/venv).
+CI prints. Other tools: ngspice (45, with OSDI and XSPICE d_cosim), xschem, Icarus Verilog, Magic,
+KLayout, the IHP SG13G2 kit in `$PDK_ROOT`, and Python 3.
 
 Other targets: `make netlists` (leaves to build/netlist/), `make rtl` (the sequencer for
 d_cosim), `make gtyp` (measures g_typ, the column-to-output gain, on the schematic at typical and
-rewrites benches/g_typ.spice; fails outside 1.80-2.00), `make schematics` (types the leaf
-schematics out of xschem/src/*.leaf).
+rewrites benches/g_typ.spice; fails outside 1.80-2.00), `make layout` (the core's GDS,
+build/layout/fpd_core.gds, from layout/fpd_core.tcl), `make corenet` (the core's netlist for LVS),
+`make rules` (tools/ihp_rules.py on the core's GDS: LU.b and the wide-metal spacing), `make oxide`
+(each device's largest |VGS|, |VGD|, |VGB| over a chain run at ff_hot; docs/oxide.md).
 
 ## Key parameters
 
@@ -111,8 +117,8 @@ schematics out of xschem/src/*.leaf).
 | sum gain | 1 (g_typ / 2) | |
 | row period | 20 us (sample clock 10 MHz) | row readout uses 14 us |
 | hold capacitors | 1 pF (two 0.5 pF MIM units each) | |
-| SC capacitors | C_A = C_B = 3 pF, C_f1 = C_f2 = 1.5 pF | 1.5 pF MIM units |
-| OTA | 40 uA, 84.9 dB DC gain, gm 151 uA/V (tt) | sc_block bench, schematic |
+| SC capacitors | C_A = C_B = 3 pF, C_f1 = C_f2 = 1.5 pF | 1.5 pF MIM units; 3 pF MIM load at the OTA output |
+| OTA | 40 uA, 89.0 dB DC gain, gm 145 uA/V (tt) | sc_block bench, schematic (signoff sim, 6 pF SC capacitors) |
 | power | 0.370 mW at tt (0.232 at ss_cold, 0.548 at ff_hot) | chain bench, run A |
 
 ## Signal interface (fpd_top)
@@ -129,6 +135,13 @@ schematics out of xschem/src/*.leaf).
 
 rtl/fpd_seq.sv: inputs clk (10 MHz), row (row start), rst_n, test_en, test_a, test_b; outputs
 the 14 controls and vld_d, vld_s. The row table is in rtl/fpd_seq.sv's header.
+
+**When the next stage samples vout.** colsel joins the SC output to the line only in the two
+amplifying phases: ticks 87-106 (difference) and 119-138 (sum). V_d has settled by the end of tick
+106 and V_s by the end of tick 138. On those edges colsel and the plate switches open together and
+vld_d (vld_s) falls; the line then holds its value on its own capacitance until the next phase.
+The next stage samples while vld_d (vld_s) is high, at the latest on its falling edge; the benches
+read vout 10 ns before it.
 
 ## Bench times at ss_cold
 
@@ -152,24 +165,25 @@ ngspice run at ss_cold, from the run folders. The whole of run A took 38 minutes
 
 | path | what |
 |---|---|
-| xschem/src/*.leaf, xschem/*.sch, *.sym | leaf cells: device list with the reason for each size, and the xschem schematic and symbol typed out from it by xschem/mkleaf.py |
+| xschem/*.sch, *.sym | leaf cells, drawn xschem schematics with the reason for each size beside its device (pictures in docs/schematics/) |
+| layout/ | fpd_core.tcl (the drawn core, Magic) and png.py (its picture, docs/fpd_core_layout.png) |
 | spice/ | hand-written levels above the leaves: fpd_col, fpd_core, fpd_sc, fpd_top |
 | rtl/ | the sequencer and its one-vector wrapper for ngspice's d_cosim |
 | benches/ | one ngspice deck per figure; benches/inc/ the common conditions, the sequencer harness and the row reader; *_block.spice are block benches run by hand while designing |
-| tools/ | measure.py (the benches' arithmetic), gtyp.py, plot_chain.py |
-| tests/ | pytest: measurements, g_typ, the sequencer's Icarus bench |
-| signoff/ | foypd.toml (the configuration), foypd.limits.toml (the locked limits), pending (open items) |
-| docs/ | review.md (review table), failures.md (design failures), chain_tt.png |
+| tools/ | measure.py (the benches' arithmetic), gtyp.py, plot_chain.py, ihp_rules.py (LU.b, wide-metal spacing), oxide.py (oxide stress) |
+| tests/ | pytest: measurements, g_typ, the sequencer's Icarus bench, the rules script, the oxide tool |
+| signoff/ | foypd.toml (the chain), core.toml (the drawn core alone), their locked limits, pending (open items) |
+| docs/ | review.md (review table), failures.md (design failures), offset.md (offset by contributor), oxide.md (oxide stress), schematics/, fpd_core_layout.png, chain_tt.png |
 
 ## Open items
 
-`signoff/pending` lists every open item with its reason; CI prints it. In short: the read-noise
-row (over budget, see docs/failures.md); the real-number model, the logic's bench around it and
-its flow (their rows have no bench yet); the drawn and extracted core with its own configuration
-and the project's check of two IHP rules (lin_range and settling run on the schematic until
-then); the four planted faults; the block crossings run outside CI; and design-review finding
-DR-11 (the rst/tx shifters at vrg = 3.6 V still put 3.6-3.8 V across some oxides). The review
-table is docs/review.md.
+`signoff/pending` lists every open item with its reason; CI prints it. In short: read noise
+(three recorded attempts in docs/failures.md, best 485 uV at tt against 450; its deck cannot yet
+name the extracted core's devices, so it is not measured in CI); the recovery rows (overload and
+supply step, the project's own rows) over their 1 mV; the real-number model, the logic's bench
+around it and its flow; the four planted faults; the crossings and the 100-sample offset runs,
+not built; what remains of DR-11 (docs/oxide.md); and CI's 30-minute aim. The review table is
+docs/review.md.
 
 Simulation aids, stated once: every bench runs with `rshunt = 1e13` (10 Tohm from each node to
 ground) and the chain benches add bench-only 10 Gohm paths from the SC stage's high-impedance

@@ -171,3 +171,18 @@ order: holds, pixel, SC reset, phi1, phi2, bias.
   netlist compared with the typed-out one.
 - **Schematic PNGs came out blank for the bias drawing.** ImageMagick's own SVG renderer stops at
   "vector graphics nested too deeply". Fix: render with rsvg-convert, then reduce with convert.
+
+## Chain with the extracted core (clean-clone CI run of 2026-12-24, not yet passing)
+
+- **lin_range read 0.297 V at 2.7 V against 0.35 (every corner).** The range reads the whole
+  sweep: the pixel's new follower (6/1.8 um, its gate as the floating-diffusion capacitance)
+  raised C_FD, so 450 pA, the sweep's brightest frame, now swings the bus only 0.30 V. Not
+  mended: either the sweep goes brighter (the range is a bus swing, not a photocurrent) or the
+  pixel gets its conversion gain back.
+- **rejection 23.6 dB in one of 16 samples (ss_cold, sample 11) and one fpn sample (tt, sample 1)
+  without an operating point.** Signoff notes that the rejection run's operating point came only
+  from ngspice's transient fallback. Not yet looked into.
+- **settling gave no value:** the deck probes v(xdut.xcore.xca.xhs.h), which the extracted core
+  does not carry under that name. Not mended.
+- The drawn core alone passes: `signoff run signoff/core.toml` ended SIGNOFF PASS (drc, lvs,
+  pex, core_settling 0.100 % at ss_cold, extracted).
