@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: all netlists rtl sim test gtyp clean corenet venv layout rules oxide
+.PHONY: all netlists rtl sim test gtyp clean corenet venv layout rules oxide crossings
 all: netlists rtl corenet
 
 netlists: $(NETLISTS)
@@ -103,3 +103,82 @@ oxide: netlists rtl corenet layout venv
 	@{ cat signoff/foypd.toml; printf '\n[[bench]]\nname = "oxide"\ndeck = "benches/oxide.spice"\nminutes = 20\n'; } > $(OXTOML)
 	signoff sim $(OXTOML) oxide --corner ff_hot
 	set -o pipefail; $(PY) tools/oxide.py build/signoff/$(basename $(notdir $(OXTOML))).sim.oxide/spec/oxide/ff_hot | tee $(OXTXT)
+
+# Crossings (FOYPD specification, "The check"), outside CI: each block's shortest bench once at the
+# crossings of the specification's ranges (slow and cold, fast and hot at 2.7 V, fast and cold at
+# 3.6 V, and passives against transistors; tools/crossings.py lists them as corners, with tt beside
+# them for reference), the chain once at each, and the drawn core's settling bench on the extracted
+# core alone. The configurations are written to build/ (signoff/foypd.toml and signoff/core.toml
+# plus the crossings), one signoff run a corner goes to build/crossings/, the table to
+# build/crossings.md (docs/crossings.md is the committed record). A run that fails leaves its rows without a value, which the table prints and
+# counts; the target fails when any row binding at a crossing is missed or has no value.
+XCORNERS = $(shell python3 tools/crossings.py corners)
+XBENCHES = bias_block sink_block ls_block sc_block stability startup chain
+crossings: netlists rtl corenet layout
+	@mkdir -p build/crossings
+	python3 tools/crossings.py config signoff/foypd.toml --blocks > build/crossings.toml
+	python3 tools/crossings.py config signoff/core.toml > build/crossings_core.toml
+	signoff validate build/crossings.toml
+	signoff validate build/crossings_core.toml
+	@for c in $(XCORNERS); do \
+	  echo "== crossing $$c"; \
+	  signoff sim -j 2 build/crossings.toml $(XBENCHES) --corner $$c --out build/crossings/$$c || echo "signoff sim at $$c: exit $$?"; \
+	  signoff sim -j 1 build/crossings_core.toml core_settling --corner $$c --out build/crossings/core_$$c || echo "signoff sim of the core at $$c: exit $$?"; \
+	done
+	set -o pipefail; python3 tools/crossings.py table build/crossings.toml $(XCORNERS:%=build/crossings/%) \
+	  build/crossings_core.toml $(XCORNERS:%=build/crossings/core_%) | tee build/crossings.md
+
+# Offset study (design review of the first cut, FC-3 and FC-4; docs/offset.md), outside CI: the
+# fpn bench with OFFSET_SAMPLES mismatch samples at each corner, the testmode bench over the first
+# OFFSET_TM_SAMPLES of the same seeds, and tools/offset.py's table (build/offset/offset.md): per
+# corner the sigma of fpn.offset_mv and the share of samples whose test-mode offsets stay within
+# 10 mV. Sample K has seed K in every bench, so testmode's sample K has fpn's sample K's mismatch.
+# The configuration is OFFSET_BASE (signoff/foypd.toml: the core extracted) plus the testmode deck
+# under the name tm_mc, so that --samples runs only the mismatch samples (the tm_* rows of the
+# testmode bench take no samples and would add a plain run). One fpn run took 2.5-3.3 minutes and
+# one testmode run about 5 on one core of a shared machine: the default's 600 runs take about 13
+# hours at OFFSET_J = 3.
+#   make offset                                  everything, corner by corner (fpn, then testmode)
+#   make offset-fpn OFFSET_CORNERS=tt            one step; offset-testmode, offset-table likewise
+#   make offset OFFSET_SAMPLES=20 OFFSET_J=8     fewer samples, more cores
+OFFSET_SAMPLES ?= 100
+OFFSET_TM_SAMPLES ?= $(OFFSET_SAMPLES)
+OFFSET_CORNERS ?= tt ss_cold ff_hot
+OFFSET_J ?= 3
+OFFSET_BASE ?= signoff/foypd.toml
+OFFSET_TOML ?= build/offset.toml
+OFFSET_OUT ?= build/offset
+OFFSET_DEPS ?= netlists rtl corenet layout
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+.PHONY: offset offset-toml offset-fpn offset-testmode offset-table
+offset: $(OFFSET_DEPS) offset-toml
+	@set -e; for c in $(OFFSET_CORNERS); do \
+	  echo "== fpn, $(OFFSET_SAMPLES) samples at $$c"; \
+	  signoff sim $(OFFSET_TOML) fpn --samples $(OFFSET_SAMPLES) --corner $$c -j $(OFFSET_J) --out $(OFFSET_OUT)/fpn_$$c || echo "signoff sim fpn at $$c exited $$?"; \
+	  echo "== testmode, samples 1-$(OFFSET_TM_SAMPLES) at $$c"; \
+	  signoff sim $(OFFSET_TOML) tm_mc --samples $(OFFSET_TM_SAMPLES) --corner $$c -j $(OFFSET_J) --out $(OFFSET_OUT)/testmode_$$c || echo "signoff sim tm_mc at $$c exited $$?"; \
+	done
+	@# signoff sim's exit code is printed, not obeyed (it fails when fpn's sigma passes 10 mV, which
+	@# the table records); tools/offset.py fails on any run that left no figures and on any corner
+	@# or sample missing.
+	@$(MAKE) --no-print-directory offset-table
+
+offset-toml: $(OFFSET_BASE)
+	@mkdir -p $(dir $(OFFSET_TOML))
+	@{ cat $(OFFSET_BASE); printf '\n[[bench]]\nname = "tm_mc"\ndeck = "benches/testmode.spice"\npost = "python3 tools/measure.py testmode"\n'; } > $(OFFSET_TOML)
+
+offset-fpn: $(OFFSET_DEPS) offset-toml
+	@for c in $(OFFSET_CORNERS); do \
+	  signoff sim $(OFFSET_TOML) fpn --samples $(OFFSET_SAMPLES) --corner $$c -j $(OFFSET_J) --out $(OFFSET_OUT)/fpn_$$c || echo "signoff sim fpn at $$c exited $$?"; done
+
+offset-testmode: $(OFFSET_DEPS) offset-toml
+	@for c in $(OFFSET_CORNERS); do \
+	  signoff sim $(OFFSET_TOML) tm_mc --samples $(OFFSET_TM_SAMPLES) --corner $$c -j $(OFFSET_J) --out $(OFFSET_OUT)/testmode_$$c || echo "signoff sim tm_mc at $$c exited $$?"; done
+
+offset-table:
+	@mkdir -p $(OFFSET_OUT); set -o pipefail; python3 tools/offset.py $(wildcard $(OFFSET_OUT)/fpn_* $(OFFSET_OUT)/testmode_*) \
+	  --corners $(subst $(space),$(comma),$(strip $(OFFSET_CORNERS))) --samples $(OFFSET_SAMPLES) --tm-samples $(OFFSET_TM_SAMPLES) \
+	  | tee $(OFFSET_OUT)/offset.md

@@ -1,8 +1,11 @@
 FOYPD settling bench: the signal hold of column A 2 us after sample-signal, a dark row then a bright one
 * Figure settling.err_pct (tools/measure.py settling): the hold node of A's signal branch,
-* v(xdut.xcore.xca.xhs.h), 2 us after shs rises (v_2us), against its value 20 us later with the
+* xca/xhs/h, 2 us after shs rises (v_2us), against its value 20 us later with the
 * sample clock held so that shs stays on (v_final), in % of the bus swing of that row (swing: the
 * bus at the end of shr minus the bus at the v_final instant).
+* The core is the extracted drawn core (signoff/foypd.toml), a flat netlist in which Magic names
+* the node xca_xhs_h (x1/n becomes x1_n), so the deck probes v(xdut.xcore.xca_xhs_h); with
+* --schematic that node is v(xdut.xcore.xca.xhs.h) and the deck does not run as written.
 * Rows (sequencer tick 0 at T(n, 0) = 1.051 us + n 20 us, benches/inc/seq_drive):
 *   0 after reset, dark, not read (its photodiode reset at ticks 71-75 starts the dark frame)
 *   1 dark: the signal hold samples the bus at its reset level
@@ -42,7 +45,7 @@ xdrv vddd 0 c_rst c_tx c_sel c_shr c_shs c_tsta c_tstb c_prst c_par c_pas c_pbr 
 set num_threads=1
 set xtrtol=7
 option rshunt=1e14
-save v(col_a) v(xdut.xcore.xca.xhs.h) v(xdut.shs) v(xdut.sel)
+save v(col_a) v(xdut.xcore.xca_xhs_h) v(xdut.shs) v(xdut.sel)
 tran 20n 67.3u
 * sentinels: a failed meas keeps the value it had; a figure is printed only when its meas read
 let m_tshs = -1
@@ -61,10 +64,10 @@ if m_tshs gt 0
   let t2 = m_tshs + 2u
   let tf = m_tshs + 22u
   let tbr = 1.051u + 2*20u + 28*100n - 10n
-  meas tran m_vat find v(xdut.xcore.xca.xhs.h) at=$&t2
-  meas tran m_vfin find v(xdut.xcore.xca.xhs.h) at=$&tf
+  meas tran m_vat find v(xdut.xcore.xca_xhs_h) at=$&t2
+  meas tran m_vfin find v(xdut.xcore.xca_xhs_h) at=$&tf
   let t12 = m_tshs + 12u
-  meas tran m_v12 find v(xdut.xcore.xca.xhs.h) at=$&t12
+  meas tran m_v12 find v(xdut.xcore.xca_xhs_h) at=$&t12
   meas tran m_brst find v(col_a) at=$&tbr
   meas tran m_bfin find v(col_a) at=$&tf
 * the clock must really be held: shs and sel still on at v_final
@@ -95,6 +98,6 @@ if m_v12 gt -1e2
     echo "drift_uv_per_us = $&drift_uv_per_us"
   end
 end
-wrdata settling_wave.txt v(col_a) v(xdut.xcore.xca.xhs.h) v(xdut.shs)
+wrdata settling_wave.txt v(col_a) v(xdut.xcore.xca_xhs_h) v(xdut.shs)
 .endc
 .end

@@ -53,7 +53,9 @@ set irefop = $&iref_op
 echo "iref_op_ua = $&iref_op_ua"
 * runs 1 and 2: ramp up, hold, fall, ramp up, hold; every node starts at 0
 save @n.xb.xm_n1.nsg13_hv_nmos[ids] @n.xb.xm_u8.nsg13_hv_pmos[ids] @n.xb.xm_st.nsg13_hv_nmos[ids] vdd
-tran 0.05u 361u 0 0.1u uic
+* maximum step 0.05 us: with 0.1 us ngspice's step control stopped the second ramp at ss devices
+* with bcs passives, 2.7 V, -20 C ('timestep too small', make crossings)
+tran 0.05u 361u 0 0.05u uic
 let ir = @n.xb.xm_n1.nsg13_hv_nmos[ids]
 let iref0 = $irefop
 let err = abs(ir - iref0)/abs(iref0)

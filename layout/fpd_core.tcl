@@ -25,7 +25,7 @@
 # ---- device sizes, as in build/netlist/fpd_core.spice (W, L in um) -------------------------------
 set W_rst 0.3 ; set L_rst 0.6      ;# pixel reset
 set W_tx  0.5 ; set L_tx  0.6      ;# transfer gate
-set W_sf  6   ; set L_sf  1.8      ;# pixel source follower
+set W_sf  4   ; set L_sf  1        ;# pixel source follower
 set W_sel 2   ; set L_sel 0.6      ;# row select
 set W_snk 2   ; set L_snk 8        ;# column sink
 set W_on  0.5 ; set L_on  0.6      ;# sink gate switches M_on, M_off

@@ -142,24 +142,12 @@ def test_a_swapped_terminal_changes_the_answer(tmp_path):
     assert rows_of(r.stdout)["x1.xm1"][1] != pytest.approx(3.0, abs=1e-3)
 
 
-def test_missing_raw_fails(tmp_path):
+@pytest.mark.parametrize("name, says", [("w.raw", "raw"), ("run.sp", ""), ("cells.spice", "not found")])
+def test_a_missing_file_fails(tmp_path, name, says):
     run = make_run(tmp_path)
-    (run / "w.raw").unlink()
+    (run / name).unlink()
     r = run_tool(run)
-    assert r.returncode == 1 and "raw" in r.stderr
-
-
-def test_missing_deck_fails(tmp_path):
-    run = make_run(tmp_path)
-    (run / "run.sp").unlink()
-    assert run_tool(run).returncode == 1
-
-
-def test_missing_include_fails(tmp_path):
-    run = make_run(tmp_path)
-    (run / "cells.spice").unlink()
-    r = run_tool(run)
-    assert r.returncode == 1 and "not found" in r.stderr
+    assert r.returncode == 1 and says in r.stderr
 
 
 def test_net_missing_from_raw_fails(tmp_path):

@@ -52,7 +52,7 @@ def main(argv):
         ax.plot(xs, ys, mark, ms=7, label=name)
     ax.set_xlabel("time (us)")
     ax.set_ylabel("V")
-    ax.set_title("FOYPD chain at tt (schematic): rows 0-1 after reset, then frames (250,100), (100,250), (175,175) pA",
+    ax.set_title("FOYPD chain at tt (core extracted): rows 0-1 after reset, then frames (250,100), (100,250), (175,175) pA",
                  fontsize=9)
     ax.legend(fontsize=8, loc="lower left")
     ax.grid(alpha=0.3)

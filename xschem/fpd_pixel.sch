@@ -6,7 +6,7 @@ S {}
 E {}
 P 4 5 -100 -560 1420 -560 1420 320 -100 320 -100 -560 {}
 T {fpd_pixel: 4T pixel with hard reset} 40 -520 0 0 0.6 0.6 {}
-T {The pinned photodiode is the bench's model at pd. Device sizes and their reasons as in the cell's device list.} 40 -470 0 0 0.3 0.3 {layer=13}
+T {The pinned photodiode is the bench's model at pd. Each size's reason is written beside its device.} 40 -470 0 0 0.3 0.3 {layer=13}
 C {iopin.sym} 40 150 0 1 {name=p1 lab=pd}
 C {iopin.sym} 1340 150 0 0 {name=p2 lab=col}
 C {ipin.sym} 40 -200 0 0 {name=p3 lab=rst}
@@ -45,15 +45,18 @@ T {C_fd: estimated FD wiring to the
 SF gate and both switches} 540 140 0 0 0.2 0.2 {layer=8}
 N 660 -70 660 -30 {lab=fd}
 N 660 30 660 280 {lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -200 0 0 {name=M_sf w=6u l=1.8u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-T {M_sf: source follower at 6 uA: W/L 3.3
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -200 0 0 {name=M_sf w=4u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+T {M_sf: source follower at 6 uA: W/L 4
 keeps its overdrive near 0.1 V so the
 bus resets high; gm about 2x the sink's;
-W L = 10.8 um^2 (9x the first cut) cuts
-its 1/f noise, the largest pixel term of
-the read noise, and its gate supplies
-the floating-diffusion capacitance
-(no separate MOS capacitor)} 1110 -290 0 0 0.2 0.2 {layer=8}
+W L = 4 um^2: its gate is most of the
+floating-diffusion capacitance (no
+separate MOS capacitor), sized so that
+300 pA over a row swings the bus about
+0.35 V; a larger gate (10.8 um^2) cut
+its 1/f noise but swung the bus only
+0.20 V and capped the range at the
+photodiode's full well} 1110 -290 0 0 0.2 0.2 {layer=8}
 N 940 -70 940 -200 {lab=fd}
 N 940 -200 980 -200 {lab=fd}
 N 1020 -340 1020 -230 {lab=vrd}

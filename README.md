@@ -17,11 +17,11 @@ so V_d = vref + 2 G_f (Delta_A - Delta_B); in the sum phase both swing the same 
 the feedback capacitance, V_s = vref + G_f (Delta_A + Delta_B). A brighter A drives V_d above
 vref, swapping the pixels flips it, equal light gives vref.
 
-Status: **core drawn; its return into the chain does not pass yet** (docs/failures.md, last section). Every block exists as transistors and the whole chain runs
-with its sequencer in the loop at every corner. The core (the pixel pair and its two CDS columns)
-is drawn in Magic Tcl, passes the kit's DRC and LVS, and every chain bench simulates it as
-extracted; the rest of the chain is schematic. The real-number model, the logic's own bench and
-flow, and the planted faults are not built yet; read noise is open (see Open items).
+Status: every block exists as transistors and the whole chain runs with its sequencer in the loop
+at every corner. The core (the pixel pair and its two CDS columns) is drawn in Magic Tcl, passes
+the kit's DRC and LVS, and every chain bench simulates it as extracted; the rest of the chain is
+schematic. The real-number model, the logic's own bench and flow, and the datasheet are not built
+yet; read noise and the recovery rows are open (see Open items).
 
 ## Block diagram
 
@@ -44,37 +44,57 @@ flow, and the planted faults are not built yet; read noise is open (see Open ite
 
 ## Results
 
-Limits are the specification's (signoff/foypd.limits.toml, locked). Run A is `.ci/run` (that is,
-`make test`, with `signoff run signoff/foypd.toml`) on a clean clone, 2026-12-24: 28 unit tests
-passed and sign-off ended SIGNOFF OPEN. Every figure is from the schematic; nothing is extracted
-yet.
+Limits are the specification's (signoff/foypd.limits.toml and signoff/core.limits.toml, locked).
+In every chain run the core (the pixel pair and its two CDS columns) is **extracted** from the
+drawn layout (Magic, wiring capacitance); the SC stage, bias and level shifters are schematic.
+Runs:
 
-| row | limit | worst value | where | status | view | run |
-|---|---|---|---|---|---|---|
-| main_typ: chain error at typical | <= 1 % | 0.034 % | tt | met | schematic | A |
-| main: chain error, every corner | <= 3 % | 0.112 % | ss_cold | met | schematic | A |
-| power per column pair | <= 1 mW | 0.370 mW | tt | met | schematic | A |
-| lin_range at 2.7 V | >= 0.35 V | 0.431 V | ff_hot at 2.7 V | met on the schematic; the extracted core is not drawn yet | schematic | A |
-| rejection (worst of 16) | >= 40 dB | 44.1 dB | ss_cold, sample 4 | met | schematic | A |
-| rejection, stretch | >= 50 dB | 44.1 dB | ss_cold, sample 4 | not met (stretch, gates nothing) | schematic | A |
-| fpn_offset (sigma of 32) | <= 10 mV | 8.03 mV | tt | met | schematic | A |
-| settling 2 us after shs | <= 0.2 % | 0.029 % | ss_cold | met on the schematic; the extracted core is not drawn yet | schematic | A |
-| read noise at 85 C (estimate) | <= 450 uV | 541.7 uV (498.0 ss_cold, 518.5 tt) | ff_hot | **pending**: over budget | schematic | A |
-| read noise, stretch | <= 350 uV | 541.7 uV | ff_hot | not met (stretch) | schematic | A |
-| tm_gain_a | +-2 % | -0.052 % | ss_cold | met | schematic | A |
-| tm_gain_b | +-2 % | -0.110 % | ss_cold | met | schematic | A |
-| tm_offset_a | +-10 mV | 0.15 mV | ss_cold | met | schematic | A |
-| tm_offset_b | +-10 mV | -0.08 mV | ss_cold | met | schematic | A |
-| tm_both | +-10 mV | -0.15 mV | ff_hot | met | schematic | A |
-| ota_stability (worst state) | >= 60 deg | 92.7 deg | ss_cold | met | schematic | A |
-| bias_startup | <= 10 us | 0 us | every corner | met | schematic | A |
-| model_match | <= 5 mV | none | | **pending**: model not built | | |
-| logic_bench, logic_reset | 0 | none | | **pending**: bench around the model not built | | |
-| flow_setup, flow_hold, flow_clean | >= 0 ns, 0 | none | | **pending**: flow not built | | |
+- **B**: `signoff run signoff/core.toml` and `signoff run signoff/foypd.toml` in the working tree,
+  2026-12-24, on the design as committed, before two simulator settings of signoff/foypd.toml
+  that were set after it (abstol 1e-10 and linearity's 45-minute time-out; docs/failures.md,
+  "Chain with the extracted core"). core.toml ended SIGNOFF PASS; foypd.toml ended SIGNOFF FAIL:
+  linearity hit the default 30-minute time-out on the loaded machine and one fpn sample found no
+  operating point.
+- **L**: `signoff sim signoff/foypd.toml linearity` (its three 2.7 V runs), the same day and
+  design, with the 45-minute time-out.
+- **C**: `.ci/run` on a clean clone of the commit (below the table).
+
+| row | limit | worst value | margin | where | status | view | run |
+|---|---|---|---|---|---|---|---|
+| main_typ: chain error at typical | <= 1 % | 0.184 % | 0.816 % | tt | met | core extracted | B |
+| main: chain error, every corner | <= 3 % | 0.548 % | 2.45 % | ss_cold | met | core extracted | B |
+| power per column pair | <= 1 mW | 0.374 mW | 0.626 mW | tt | met | core extracted | B |
+| lin_range at 2.7 V | >= 0.35 V | 0.472 V | 0.122 V | ff_hot at 2.7 V (0.495 tt, 0.500 ss_cold) | met | core extracted | L |
+| rejection (worst of 16) | >= 40 dB | 44.1 dB | 4.1 dB | ss_cold, sample 7 | met | core extracted | B |
+| rejection, stretch | >= 50 dB | 44.1 dB | -5.9 dB | ss_cold, sample 7 | not met (stretch, gates nothing) | core extracted | B |
+| fpn_offset (sigma of 32) | <= 10 mV | 4.10 mV over 31 samples | 5.9 mV | tt | not judged in B: sample 20 had no operating point (mended since) | core extracted | B |
+| settling 2 us after shs | <= 0.2 % | 0.123 % | 0.077 % | ss_cold | met | core extracted | B |
+| core_settling (the core alone) | <= 0.2 % | 0.119 % | 0.081 % | ss_cold | met | extracted | B |
+| read noise at 85 C (estimate) | <= 450 uV | not measured | | | **pending**: best 485.3 uV at tt (attempt 3, schematic, with SC capacitors since reverted); the deck cannot run on the extracted core | | |
+| tm_gain_a | +-2 % | -1.05 % | 0.95 % | ss_cold | met | core extracted | B |
+| tm_gain_b | +-2 % | -1.15 % | 0.85 % | ss_cold | met | core extracted | B |
+| tm_offset_a | +-10 mV | 1.89 mV | 8.11 mV | ff_hot | met | core extracted | B |
+| tm_offset_b | +-10 mV | -2.67 mV | 7.33 mV | ff_hot | met | core extracted | B |
+| tm_both | +-10 mV | 1.35 mV | 8.65 mV | ss_cold | met | core extracted | B |
+| ota_stability (worst state) | >= 60 deg | 84.2 deg | 24.2 deg | ss_cold | met | schematic OTA, core extracted | B |
+| bias_startup (worst of ramps and zero state) | <= 10 us | 2.56 us | 7.44 us | ss_cold | met | schematic | B |
+| overload_recovery (the project's row) | <= 1 mV | 1.259 mV | -0.259 mV | ff_hot (1.018-1.259) | **pending** | core extracted | B |
+| supply_step (the project's row) | <= 1 mV | 4.78 mV | -3.78 mV | ff_hot (3.96-4.78) | **pending** | core extracted | B |
+| core: drc, lvs, pex | 0 errors, match | 0, match (42 devices), 381.3 fF | | | met | layout | B |
+| model_match | <= 5 mV | none | | | **pending**: model not built | | |
+| logic_bench, logic_reset | 0 | none | | | **pending**: bench around the model not built | | |
+| flow_setup, flow_hold, flow_clean | >= 0 ns, 0 | none | | | **pending**: flow not built | | |
+
+Offset over 100 samples per corner and the test-mode yield: docs/offset.md. The crossings of the
+specification's ranges (outside CI): docs/crossings.md. Planted faults: the bias start-up slip
+(foypd.toml) reads 20.2 us at ss_cold against 10, and the n-tap slip of the core's substrate ties
+(core.toml) fails the kit's LU.b; both were caught in run B.
+
+RUN_C_RESULT
 
 ![vout over three frames at tt](docs/chain_tt.png)
 
-The plot (the chain bench at tt in run A, schematic; `make sim` draws it) shows the technique: frame (250, 100) pA puts V_d above
+The plot (the chain bench at tt in run B, core extracted; `make sim` draws it) shows the technique: frame (250, 100) pA puts V_d above
 vref, the swapped frame (100, 250) puts it the same distance below, equal light (175, 175) gives
 vref, and V_s follows the sum of both. The first two rows after reset are not read: the follower
 bias line settles from the reset state (the first row after reset reads about 3.5 mV low at
@@ -104,7 +124,10 @@ d_cosim), `make gtyp` (measures g_typ, the column-to-output gain, on the schemat
 rewrites benches/g_typ.spice; fails outside 1.80-2.00), `make layout` (the core's GDS,
 build/layout/fpd_core.gds, from layout/fpd_core.tcl), `make corenet` (the core's netlist for LVS),
 `make rules` (tools/ihp_rules.py on the core's GDS: LU.b and the wide-metal spacing), `make oxide`
-(each device's largest |VGS|, |VGD|, |VGB| over a chain run at ff_hot; docs/oxide.md).
+(each device's largest |VGS|, |VGD|, |VGB| over a chain run at ff_hot; docs/oxide.md),
+`make crossings` (each block's shortest bench at the crossings of the specification's ranges;
+docs/crossings.md) and `make offset` (fpn with 100 mismatch samples at each corner and testmode
+over the same seeds; docs/offset.md). The last three are outside CI.
 
 ## Key parameters
 
@@ -113,13 +136,14 @@ build/layout/fpd_core.gds, from layout/fpd_core.tcl), `make corenet` (the core's
 | supply vdd | 2.7-3.6 V | logic vddd 1.2 V +-10 %; pixel rails vrd 2.0 V, vrg 3.6 V fixed |
 | temperature | -20 to 85 C | |
 | photocurrent | 50-300 pA | bench model: 5 fF collection capacitance |
-| difference gain | 2 (column to output g_typ = 1.99913) | schematic, tt, `make gtyp` |
+| conversion gain | 1.13 mV of bus swing per pA over a 20 us row (about 0.35 V at 300 pA) | linearity bench, ff_hot at 2.7 V, extracted core (signoff sim linearity) |
+| difference gain | 2 (column to output g_typ = 1.99683) | schematic, tt, `make gtyp` (benches/g_typ.spice) |
 | sum gain | 1 (g_typ / 2) | |
 | row period | 20 us (sample clock 10 MHz) | row readout uses 14 us |
 | hold capacitors | 1 pF (two 0.5 pF MIM units each) | |
 | SC capacitors | C_A = C_B = 3 pF, C_f1 = C_f2 = 1.5 pF | 1.5 pF MIM units; 3 pF MIM load at the OTA output |
 | OTA | 40 uA, 89.0 dB DC gain, gm 145 uA/V (tt) | sc_block bench, schematic (signoff sim, 6 pF SC capacitors) |
-| power | 0.370 mW at tt (0.232 at ss_cold, 0.548 at ff_hot) | chain bench, run A |
+| power | 0.374 mW at tt (0.234 at ss_cold, 0.553 at ff_hot) | chain bench, run B (core extracted) |
 
 ## Signal interface (fpd_top)
 
@@ -145,8 +169,9 @@ read vout 10 ns before it.
 
 ## Bench times at ss_cold
 
-Measured in run A (8 cores, one thread per ngspice run, runs in parallel); wall time of one
-ngspice run at ss_cold, from the run folders. The whole of run A took 38 minutes (aim: 30).
+Measured in the first cut's clean-clone CI run (schematic core; 8 cores, one thread per ngspice
+run, runs in parallel); wall time of one ngspice run at ss_cold, from the run folders. That run
+took 38 minutes (aim: 30). BENCH_TIMES_C
 
 | bench | runs in CI | one run at ss_cold |
 |---|---|---|
@@ -178,18 +203,20 @@ ngspice run at ss_cold, from the run folders. The whole of run A took 38 minutes
 ## Open items
 
 `signoff/pending` lists every open item with its reason; CI prints it. In short: read noise
-(three recorded attempts in docs/failures.md, best 485 uV at tt against 450; its deck cannot yet
-name the extracted core's devices, so it is not measured in CI); the recovery rows (overload and
+(three recorded attempts in docs/failures.md, best 485 uV at tt against 450; its deck cannot name
+the extracted core's devices, so it is not measured in CI); the recovery rows (overload and
 supply step, the project's own rows) over their 1 mV; the real-number model, the logic's bench
-around it and its flow; the four planted faults; the crossings and the 100-sample offset runs,
-not built; what remains of DR-11 (docs/oxide.md); and CI's 30-minute aim. The review table is
-docs/review.md.
+around it and its flow, and their two planted faults; the misses found at the crossings
+(docs/crossings.md: the sink's headroom at fast and hot, the OTA's output range at ff 2.7 V
+85 C, two benches); the offset study's corners not yet run to 100 samples (docs/offset.md); what
+remains of DR-11 (docs/oxide.md); and CI's 30-minute aim. The review table is docs/review.md.
 
 Simulation aids, stated once: every bench runs with `rshunt = 1e13` (10 Tohm from each node to
 ground) and the chain benches add bench-only 10 Gohm paths from the SC stage's high-impedance
 nodes to vref (benches/inc/env.spice), without which ngspice finds no operating point in the
 all-off reset state; the settling bench raises rshunt to 1e14 so that the shunt does not drain
-the floating diffusion over its 20 us window.
+the floating diffusion over its 20 us window. The chain's configuration also sets abstol to 1e-10 A and gives ngspice's
+operating-point fallback 200 us (signoff/foypd.toml, with the reasons).
 
 ## References
 

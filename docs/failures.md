@@ -172,17 +172,70 @@ order: holds, pixel, SC reset, phi1, phi2, bias.
 - **Schematic PNGs came out blank for the bias drawing.** ImageMagick's own SVG renderer stops at
   "vector graphics nested too deeply". Fix: render with rsvg-convert, then reduce with convert.
 
-## Chain with the extracted core (clean-clone CI run of 2026-12-24, not yet passing)
+## Chain with the extracted core (clean-clone CI run of 2026-12-24)
 
-- **lin_range read 0.297 V at 2.7 V against 0.35 (every corner).** The range reads the whole
-  sweep: the pixel's new follower (6/1.8 um, its gate as the floating-diffusion capacitance)
-  raised C_FD, so 450 pA, the sweep's brightest frame, now swings the bus only 0.30 V. Not
-  mended: either the sweep goes brighter (the range is a bus swing, not a photocurrent) or the
-  pixel gets its conversion gain back.
-- **rejection 23.6 dB in one of 16 samples (ss_cold, sample 11) and one fpn sample (tt, sample 1)
-  without an operating point.** Signoff notes that the rejection run's operating point came only
-  from ngspice's transient fallback. Not yet looked into.
-- **settling gave no value:** the deck probes v(xdut.xcore.xca.xhs.h), which the extracted core
-  does not carry under that name. Not mended.
+- **lin_range read 0.297 V at 2.7 V against 0.35 (every corner).** The pixel's follower of read
+  noise attempt 3 (6/1.8 um, its gate as the floating-diffusion capacitance) had raised C_FD to
+  about 20 fF: 450 pA, the sweep's brightest frame, swung the bus only 0.30 V, 300 pA (full
+  scale) only 0.20 V, and with the bench's 5 fF photodiode the charge-sharing transfer would have
+  clipped at the photodiode's full well near 0.40 V of bus swing. A brighter sweep would only have
+  met the row on paper. Fix: the follower is 4/1 um (4 um^2 of gate), which gives the first cut's
+  conversion gain back (1.13 mV/pA over a row at ff_hot: 300 pA swings the bus about 0.35 V).
+  lin_range then read 0.472 V at ff_hot, 2.7 V, extracted core (signoff sim linearity). The
+  follower's 1/f noise rises with the smaller gate (read noise, above).
+- **rejection 23.6 dB in one of 16 samples (ss_cold, sample 11).** That run's operating point came
+  from ngspice's transient fallback (Newton, gmin and source stepping had failed), which runs
+  only 10 us by default; V_d drifted by -28.8, -14.2 and -7.3 mV over the three common-light
+  frames (halving each 20 us row, as the follower bias line's 20 us filter would settle from a
+  wrong start), which the rejection figure read as a common-mode slope. Fix: signoff/foypd.toml
+  gives the fallback 200 us (optran). The next full run (run B of the README) read 44.1 dB worst
+  of 16 at ss_cold, one sample again through the fallback.
+- **Some mismatch samples found no operating point at all** (fpn at tt: sample 1 in the CI run,
+  sample 20 in run B): Newton, gmin stepping, source stepping and the transient fallback all
+  failed, every node ending NaN. A longer or supply-ramped fallback, a nodeset on every bias
+  node, a larger gmin or rshunt, a looser reltol and the filter resistors' bodies back on vss
+  did not help (copies of sample 20's deck in ngspice). Fix: abstol 1e-10 A in
+  signoff/foypd.toml (ngspice's default 1e-12): sample 20 then converges through the fallback,
+  and sample 2, which converged either way, reads V_d within 2 uV and the bus swings within
+  8 uV. The device that produces the NaN is not found.
+- **Two of 100 fpn samples at tt found no operating point** (samples 20 and 66 of make offset's
+  100-sample run, before the abstol setting above): the same failure as the previous item;
+  sample 20 converges with abstol 1e-10, sample 66 was not rerun.
+- **The fpn bench counted a sample whose operating point came from the 10 us transient fallback
+  (tt, sample 65 of the 100-sample run).** Cause: unlike testmode, the fpn deck has no check that
+  the follower bias line settled. Not mended (signoff/pending, fpn_vbsf); the 200 us fallback
+  above settles that line.
+- **The offset estimate left out the pixels (2.23 mV of the 4.33 mV sigma at tt, 100-sample fpn
+  run, extracted core).** Cause: each dark bus still swings about 45 mV from reset to signal
+  level, and that swing differs between the two pixels. Fix: a pixel term in docs/offset.md; the
+  design is unchanged.
+- **settling gave no value:** the deck probed v(xdut.xcore.xca.xhs.h), the schematic's name;
+  Magic's flat extraction names that node xca_xhs_h inside the core. Fix: the deck probes
+  v(xdut.xcore.xca_xhs_h); it now reads 0.123 % at ss_cold on the extracted core (signoff sim
+  settling).
 - The drawn core alone passes: `signoff run signoff/core.toml` ended SIGNOFF PASS (drc, lvs,
   pex, core_settling 0.100 % at ss_cold, extracted).
+- **The noise deck found no operating point with the 4/1 um pixel follower.** At tt, schematic
+  (signoff sim noise --schematic), the deck's operating point in one of its held states failed in
+  Newton, gmin and source stepping and in ngspice's transient fallback (timestep too small), so
+  the present design has no noise figure. Not mended: the row stays open (signoff/pending) with
+  attempt 3's figure, which had the 6 pF SC capacitors since reverted.
+
+## Crossings (make crossings, docs/crossings.md)
+
+- **The start-up bench gave no value at ss devices with bcs passives (2.7 V, -20 C).** ngspice
+  stopped the ramp transient at 257.25 us (vdd 1.52 V, second ramp) with 'timestep too small'.
+  Cause: the step control at the deck's 0.1 us maximum step; the reference starts (1.36 us with
+  0.05 us, a copy of the deck). Fix: 0.05 us maximum step in benches/startup.spice (a copy gave
+  the same figures at the other seven corners).
+- **The core's settling read 1.81 % at ff, 3.6 V, -20 C.** Cause: with the deck's 1e14 shunt the
+  operating point came only from ngspice's transient fallback, after which the floating diffusion
+  and photodiode nodes drain at about gmin times their voltage (the drift grows tenfold with
+  gmin 1e-11). Not mended; no figure of the core there (the row is stated at ss_cold).
+- **The column sink leaves saturation inside the bus's linear range at tt and fast and hot
+  (2.7 V, 85 C: 0.709 V against a 0.596 V bottom).** Cause: the constant-gm reference's current
+  rises with fast passives and hot devices (8.45 uA, 0.94 V overdrive). Not mended (the sink is
+  in the drawn core); lin_range holds at every corner.
+- **The OTA's output range ends at 1.99 V at ff, 2.7 V, 85 C (aim 2.05 V).** The hot fast
+  devices' saturation voltage (the earlier "ff process at 2.7 V" failure), now inside the
+  specification's ranges. Not mended; full-scale error there 0.100 %.
