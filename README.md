@@ -47,50 +47,44 @@ yet; read noise and the recovery rows are open (see Open items).
 Limits are the specification's (signoff/foypd.limits.toml and signoff/core.limits.toml, locked).
 In every chain run the core (the pixel pair and its two CDS columns) is **extracted** from the
 drawn layout (Magic, wiring capacitance); the SC stage, bias and level shifters are schematic.
-Runs:
-
-- **B**: `signoff run signoff/core.toml` and `signoff run signoff/foypd.toml` in the working tree,
-  2026-12-24, on the design as committed, before two simulator settings of signoff/foypd.toml
-  that were set after it (abstol 1e-10 and linearity's 45-minute time-out; docs/failures.md,
-  "Chain with the extracted core"). core.toml ended SIGNOFF PASS; foypd.toml ended SIGNOFF FAIL:
-  linearity hit the default 30-minute time-out on the loaded machine and one fpn sample found no
-  operating point.
-- **L**: `signoff sim signoff/foypd.toml linearity` (its three 2.7 V runs), the same day and
-  design, with the 45-minute time-out.
-- **C**: `.ci/run` on a clean clone of the commit (below the table).
+Run C is `.ci/run` (that is, `make test`) on a clean clone of commit 8bc0656 with an empty HOME,
+2026-12-24, 44 minutes on 8 cores: 171 unit tests passed, the rules script met (LU.b worst
+4.70 um, no wide-metal spacing violation), `signoff run signoff/core.toml` ended SIGNOFF PASS and
+`signoff run signoff/foypd.toml` SIGNOFF OPEN (all that failed is in signoff/pending). Run B is
+the same two `signoff run`s in the working tree earlier that day, before abstol 1e-10 and
+linearity's 45-minute time-out (docs/failures.md, "Chain with the extracted core").
 
 | row | limit | worst value | margin | where | status | view | run |
 |---|---|---|---|---|---|---|---|
-| main_typ: chain error at typical | <= 1 % | 0.184 % | 0.816 % | tt | met | core extracted | B |
-| main: chain error, every corner | <= 3 % | 0.548 % | 2.45 % | ss_cold | met | core extracted | B |
-| power per column pair | <= 1 mW | 0.374 mW | 0.626 mW | tt | met | core extracted | B |
-| lin_range at 2.7 V | >= 0.35 V | 0.472 V | 0.122 V | ff_hot at 2.7 V (0.495 tt, 0.500 ss_cold) | met | core extracted | L |
-| rejection (worst of 16) | >= 40 dB | 44.1 dB | 4.1 dB | ss_cold, sample 7 | met | core extracted | B |
-| rejection, stretch | >= 50 dB | 44.1 dB | -5.9 dB | ss_cold, sample 7 | not met (stretch, gates nothing) | core extracted | B |
-| fpn_offset (sigma of 32) | <= 10 mV | 4.10 mV over 31 samples | 5.9 mV | tt | not judged in B: sample 20 had no operating point (mended since) | core extracted | B |
-| settling 2 us after shs | <= 0.2 % | 0.123 % | 0.077 % | ss_cold | met | core extracted | B |
-| core_settling (the core alone) | <= 0.2 % | 0.119 % | 0.081 % | ss_cold | met | extracted | B |
+| main_typ: chain error at typical | <= 1 % | 0.187 % | 0.813 % | tt | met | core extracted | C |
+| main: chain error, every corner | <= 3 % | 0.553 % | 2.45 % | ss_cold | met | core extracted | C |
+| power per column pair | <= 1 mW | 0.374 mW | 0.626 mW | tt | met | core extracted | C |
+| lin_range at 2.7 V | >= 0.35 V | 0.472 V | 0.122 V | ff_hot at 2.7 V (0.495 tt, 0.500 ss_cold) | met | core extracted | C |
+| rejection (worst of 16) | >= 40 dB | 44.2 dB | 4.2 dB | ss_cold, sample 7 | met | core extracted | C |
+| rejection, stretch | >= 50 dB | 44.2 dB | -5.8 dB | ss_cold, sample 7 | not met (stretch, gates nothing) | core extracted | C |
+| fpn_offset (sigma of 32) | <= 10 mV | 4.03 mV | 5.97 mV | tt | met (100 samples: docs/offset.md) | core extracted | C |
+| settling 2 us after shs | <= 0.2 % | 0.123 % | 0.077 % | ss_cold | met | core extracted | C |
+| core_settling (the core alone) | <= 0.2 % | 0.119 % | 0.081 % | ss_cold | met | extracted | C |
 | read noise at 85 C (estimate) | <= 450 uV | not measured | | | **pending**: best 485.3 uV at tt (attempt 3, schematic, with SC capacitors since reverted); the deck cannot run on the extracted core | | |
-| tm_gain_a | +-2 % | -1.05 % | 0.95 % | ss_cold | met | core extracted | B |
-| tm_gain_b | +-2 % | -1.15 % | 0.85 % | ss_cold | met | core extracted | B |
-| tm_offset_a | +-10 mV | 1.89 mV | 8.11 mV | ff_hot | met | core extracted | B |
-| tm_offset_b | +-10 mV | -2.67 mV | 7.33 mV | ff_hot | met | core extracted | B |
-| tm_both | +-10 mV | 1.35 mV | 8.65 mV | ss_cold | met | core extracted | B |
-| ota_stability (worst state) | >= 60 deg | 84.2 deg | 24.2 deg | ss_cold | met | schematic OTA, core extracted | B |
-| bias_startup (worst of ramps and zero state) | <= 10 us | 2.56 us | 7.44 us | ss_cold | met | schematic | B |
-| overload_recovery (the project's row) | <= 1 mV | 1.259 mV | -0.259 mV | ff_hot (1.018-1.259) | **pending** | core extracted | B |
-| supply_step (the project's row) | <= 1 mV | 4.78 mV | -3.78 mV | ff_hot (3.96-4.78) | **pending** | core extracted | B |
-| core: drc, lvs, pex | 0 errors, match | 0, match (42 devices), 381.3 fF | | | met | layout | B |
+| tm_gain_a | +-2 % | -1.05 % | 0.95 % | ss_cold | met | core extracted | C |
+| tm_gain_b | +-2 % | -1.16 % | 0.84 % | ss_cold | met | core extracted | C |
+| tm_offset_a | +-10 mV | 1.88 mV | 8.12 mV | ss_cold | met | core extracted | C |
+| tm_offset_b | +-10 mV | -2.66 mV | 7.34 mV | ff_hot | met | core extracted | C |
+| tm_both | +-10 mV | 1.39 mV | 8.61 mV | ss_cold | met | core extracted | C |
+| ota_stability (worst state) | >= 60 deg | 84.2 deg | 24.2 deg | ss_cold | met | schematic OTA, core extracted | C |
+| bias_startup (worst of ramps and zero state) | <= 10 us | 2.54 us | 7.46 us | ss_cold | met | schematic | C |
+| overload_recovery (the project's row) | <= 1 mV | 1.26 mV | -0.26 mV | ff_hot (1.02-1.26) | **pending** | core extracted | C |
+| supply_step (the project's row) | <= 1 mV | 4.78 mV | -3.78 mV | ff_hot (3.96-4.78) | **pending** | core extracted | C |
+| core: drc, lvs, pex | 0 errors, match | 0, match (42 devices), 381.3 fF, 6596.9 um^2 | | | met | layout | C |
 | model_match | <= 5 mV | none | | | **pending**: model not built | | |
 | logic_bench, logic_reset | 0 | none | | | **pending**: bench around the model not built | | |
 | flow_setup, flow_hold, flow_clean | >= 0 ns, 0 | none | | | **pending**: flow not built | | |
 
-Offset over 100 samples per corner and the test-mode yield: docs/offset.md. The crossings of the
-specification's ranges (outside CI): docs/crossings.md. Planted faults: the bias start-up slip
-(foypd.toml) reads 20.2 us at ss_cold against 10, and the n-tap slip of the core's substrate ties
-(core.toml) fails the kit's LU.b; both were caught in run B.
-
-RUN_C_RESULT
+Offset over 100 samples at tt, fewer at the other corners, and the test-mode yield:
+docs/offset.md. The crossings of the specification's ranges (outside CI): docs/crossings.md.
+Planted faults, both caught in run C: the bias start-up slip (foypd.toml) misses bias_startup
+(20.2 us at ss_cold against 10 in its own run), and the n-tap slip of the core's substrate ties
+(core.toml) fails the kit's LU.b.
 
 ![vout over three frames at tt](docs/chain_tt.png)
 
@@ -167,24 +161,24 @@ vld_d (vld_s) falls; the line then holds its value on its own capacitance until 
 The next stage samples while vld_d (vld_s) is high, at the latest on its falling edge; the benches
 read vout 10 ns before it.
 
-## Bench times at ss_cold
+## Bench times
 
-Measured in the first cut's clean-clone CI run (schematic core; 8 cores, one thread per ngspice
-run, runs in parallel); wall time of one ngspice run at ss_cold, from the run folders. That run
-took 38 minutes (aim: 30). BENCH_TIMES_C
+Run C (8 cores, one thread per ngspice run, runs in parallel): wall time of one ngspice run, from
+its run folder; the whole of run C took 44 minutes (aim: 30; signoff/pending, ci_time).
 
-| bench | runs in CI | one run at ss_cold |
+| bench | runs in CI | one run |
 |---|---|---|
-| chain | 3 | 3.5 min |
-| linearity | 3 (at 2.7 V) | 15.8 min |
-| rejection | 16 (ss_cold) | 4.1-4.6 min |
-| fpn | 32 (tt) | 1.9-2.6 min (tt) |
-| settling | 1 (ss_cold) | 3.7 min |
-| noise | 3 (85 C) | 1.7 min |
-| testmode | 3 | 4.0 min |
-| stability | 3 | 13 s |
-| startup | 3 | 2 s |
-| pytest (with one chain run at tt for g_typ) | 1 | 3.7 min in all |
+| chain | 3 | 5.0-5.1 min |
+| linearity | 3 (at 2.7 V) | 21.1-21.5 min |
+| rejection | 16 (ss_cold) | 5.6-6.5 min |
+| fpn | 32 (tt) | 2.4-3.3 min |
+| settling | 1 (ss_cold) | 5.8 min |
+| noise | 3 (85 C; stops at once on the extracted core) | 0.1 min |
+| testmode | 3 | 5.3-5.6 min |
+| recovery | 3 | 5.5-5.7 min |
+| stability | 3 | 0.2-0.3 min |
+| startup | 3 | 0.1 min |
+| pytest (with one chain run at tt for g_typ) | 1 | 4.1 min in all |
 
 ## Repository
 

@@ -125,9 +125,10 @@ does, which also shows that the seeds pair as stated. Nine samples show no miss;
 the yield to better than about one in ten. As an estimate only (normal distribution, the nine
 samples' mean and sigma): offset_b, whose mean sits 3.1 mV (standard error 1.2 mV) below zero,
 would leave about 2 % of column pairs outside -10 mV, offset_a and both_mv under 0.5 % each. The
-runs at tt with mismatch give offset_b a mean near -3 mV that the plain (no mismatch) testmode run
-of the README's results table does not show (-0.08 mV at ss_cold in its run A, schematic); not looked
-into.
+runs at tt with mismatch give offset_b a mean near -3 mV; the plain (no mismatch) testmode runs of
+the README's run B, with the core extracted, read offset_b -1.82 to -2.67 mV over the corners
+(-0.08 mV with the schematic core in the first cut's run), so most of that mean comes with the
+extracted core's wiring, not with mismatch; its cause in the layout is not looked into.
 
 ### Against the 5 mV aim
 

@@ -4,12 +4,12 @@ Each finding of the design review held on the plan ("FOYPD plan: design review")
 of the second review of the plan that held, with the test or run that covers it, its result and
 the run that made it. "CI" means `make test` (the README's test command), which runs the unit
 tests and `signoff run signoff/foypd.toml`; figures name their run (the README's results table names the runs: run A
-the first cut's CI run, schematic; run B this design with the core extracted).
+the first cut's CI run, schematic; run B and run C (CI) this design with the core extracted).
 
 | id | finding | covered by | result |
 |---|---|---|---|
 | DR-1 | the sum phase ran at gain 2 (pcf2 only in the sum reset) | tests/test_seq.py: the Icarus bench checks both edges of pcf2 (108-139) in every row, and requires a copy of the RTL carrying the slip (tests/cases/seq_dr1.patch, pcf2 ending at 117) to fail; chain bench: the sum output against its specified gain 1 (chain.err_pct) | Icarus bench: 0 failures in 40,512 checks; the planted slip gives 220 failures (CI). chain.err_pct at most 0.112 % at every corner (run A of the README) |
-| DR-2 | bottom-plate sampling was a race | tests/test_seq.py: prst falls at 85 and 117 (opens one tick before par/pbs and par/pbr), dead ticks 86, 107 and 118 | 0 failures (CI); fpn_offset sigma 8.03 mV at tt (run A); 4.10 mV over 31 of 32 samples at tt (run B, core extracted) |
+| DR-2 | bottom-plate sampling was a race | tests/test_seq.py: prst falls at 85 and 117 (opens one tick before par/pbs and par/pbr), dead ticks 86, 107 and 118 | 0 failures (CI); fpn_offset sigma 8.03 mV at tt (run A); 4.03 mV over 32 samples at tt (run C, core extracted) |
 | DR-3 | the test switch carried the sink current and opened with shs | spice/fpd_col.spice: the sink's enable is the complement of the bus's test control; tests/test_seq.py checks tst_a/tst_b on 7-70; testmode bench (tm_* rows) | 0 failures (CI); test-mode gains within 1.15 % and offsets within 2.67 mV at every corner (run B, core extracted) |
 | DR-4 | the linear range tested one polarity | linearity bench: A swept with B dark and B swept with A dark, range_v the smaller; tests/test_measure.py checks that the smaller half is taken | lin_range 0.472 V at 2.7 V, worst at ff_hot, both halves within 0.03 mV of each other (run L of the README, core extracted) |
 | DR-5 | the settling figure could pass trivially | settling bench: a dark row, then 300 pA on A; the deck's header says so | 0.123 % at ss_cold (run B, core extracted); the core alone 0.119 % (core_settling, run B) |
@@ -20,7 +20,7 @@ the first cut's CI run, schematic; run B this design with the core extracted).
 | DR-10 | the start-up row could not fail | startup bench: reference from an operating point forced on by .nodeset, two 100 us ramps, and a third run from the zero-current state at steady vdd that voids the run if the reference never starts (a copy without the start-up device was seen to start on the ramps alone); settle_us is the worst of the three (FC-8); the planted fault tests/faults/bias_startup_drain.patch (the start-up injector's drain on its own gate net, a [[fault]] of signoff/foypd.toml) must fail the row | settle_us at most 2.56 us (ss_cold; 2.10 tt, 1.07 ff_hot), the zero-state start (run B); the planted slip reads 20.24 us at ss_cold, 10.28 us at tt and 6.82 us at ff_hot while both ramps read 0 us (its faults check, schematic bias) |
 | DR-11 | oxides above their 3.3 V rating | rst and tx driven by fpd_lsh (cascoded from vrd, PMOS cascodes at vddd); benches/ls_block.spice prints the largest VGS, VGD and VGB of both shifters at each corner; `make oxide` prints every device's over a chain run at ff_hot | fpd_lsh with all supplies up: at most 2.30 V at ff_hot, 2.41 V at tt, 2.52 V at ss_cold (ls_block, schematic); 3.6 V on its PMOS cascodes only while vrg is up and vddd absent. make oxide (ff_hot, the shifters schematic): 148 of 341 devices over 3.3 V, none in fpd_lsh, all at vdd = 3.6 V or over by VGB only with the channel inverted (docs/oxide.md). Open in signoff/pending |
 | DR-12 | the stability bench had no DC point | stability bench: operating point from the reset state with a bench-only 1 Gohm DC path, printed as dcpath_hz and dcpath_dec; the deck fails below 3 decades; a known-answer loop checks the probe arithmetic | 4.8 decades at tt (run A); pm_deg at least 84.2 deg at every corner (run B) |
-| DR-13 | the CI time estimate left out most of the extra runs | the README's table of measured bench times at ss_cold | run A took 38 minutes on 8 cores (aim 30); a linearity run (15.8 min) is the longest |
+| DR-13 | the CI time estimate left out most of the extra runs | the README's table of measured bench times at ss_cold | run A took 38 minutes on 8 cores (aim 30); run C, with the core extracted and the recovery bench, 44 minutes; a linearity run (21.1-21.5 min in run C) is the longest: open (signoff/pending, ci_time) |
 | R2-1 | the SC summing node floated between rows, so the first difference after a pause could be wrong | rtl/fpd_seq.sv holds the difference phi1 state (prst, par, pbs on, colsel off) from tick 140 until the next row's phi1 ends, and after reset; tests/test_seq.py checks that state; the stability bench has it as the idle state, one of the states whose worst phase margin is stability.pm_deg (row ota_stability) | Icarus bench 0 failures (CI); idle-state phase margin 108 deg at tt (signoff sim stability); pm_deg over all states at least 92.7 deg (run A) |
 
 Lower-severity items of the review: the level shifters come up with their output low (fpd_ls:
