@@ -197,7 +197,9 @@ order: holds, pixel, SC reset, phi1, phi2, bias.
   did not help (copies of sample 20's deck in ngspice). Fix: abstol 1e-10 A in
   signoff/foypd.toml (ngspice's default 1e-12): sample 20 then converges through the fallback,
   and sample 2, which converged either way, reads V_d within 2 uV and the bus swings within
-  8 uV. The device that produces the NaN is not found.
+  8 uV. The device that produces the NaN is not found, and the setting is no cure: in a
+  100-sample fpn run at ss_cold on that configuration (make offset) samples 17 and 74 still found
+  no operating point (signoff/pending, op_convergence).
 - **Two of 100 fpn samples at tt found no operating point** (samples 20 and 66 of make offset's
   100-sample run, before the abstol setting above): the same failure as the previous item;
   sample 20 converges with abstol 1e-10, sample 66 was not rerun.
