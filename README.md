@@ -80,7 +80,7 @@ linearity's 45-minute time-out (docs/failures.md, "Chain with the extracted core
 | logic_bench, logic_reset | 0 | none | | | **pending**: bench around the model not built | | |
 | flow_setup, flow_hold, flow_clean | >= 0 ns, 0 | none | | | **pending**: flow not built | | |
 
-Offset over 100 samples at tt and ss_cold (4.33 and 4.10 mV), 15 at ff_hot, and the test-mode yield:
+Offset over 100 samples at each corner (sigma 4.33, 4.10 and 4.23 mV at tt, ss_cold, ff_hot) and the test-mode yield at tt:
 docs/offset.md. The crossings of the specification's ranges (outside CI): docs/crossings.md.
 Planted faults, both caught in run C: the bias start-up slip (foypd.toml) misses bias_startup
 (20.2 us at ss_cold against 10 in its own run), and the n-tap slip of the core's substrate ties

@@ -44,6 +44,7 @@ samples of each bench at each corner, outside CI); what ran is:
 | O3 | fpn, samples 1-9 at ss_cold, then at ff_hot | `make offset-fpn OFFSET_CORNERS="ss_cold ff_hot" OFFSET_SAMPLES=9` | 2026-12-24 16:53-17:07 |
 | O4 | fpn, 6 samples of another draw (seeds 10001-10006) at ss_cold and ff_hot | `signoff sim CONFIG fpn --samples 6 --seed 1 --corner ss_cold,ff_hot -j 3` | 2026-12-24 17:07-17:17 |
 | O5 | fpn, 100 samples at ss_cold, on commit 8bc0656 (abstol 1e-10, 200 us fallback) | `make offset-fpn OFFSET_CORNERS=ss_cold OFFSET_J=8` | 2026-12-24 18:12-18:48 |
+| O6 | fpn, 100 samples at ff_hot, the same configuration | `make offset-fpn OFFSET_CORNERS=ff_hot OFFSET_J=8` | 2026-12-24 18:54-19:28 |
 
 CONFIG holds signoff/foypd.toml's cells, [spice] options and fpn bench. O1 ran before
 signoff/foypd.toml gave ngspice's transient operating-point fallback 200 us (its optran line); O2,
@@ -76,6 +77,7 @@ switches); rest, the offset less both (OTA, SC switches, prst).
 | ss_cold | 15 (1-9, 10001-10006) | -1.44 | 3.57 | -6.31 | 1.82 | 2.70 | 2.11 | O3, O4 |
 | ss_cold | 98 (1-100; failed: 17, 74) | 0.41 | 4.10 | 13.30 | 1.88 | 2.83 | 1.57 | O5 |
 | ff_hot | 15 (1-9, 10001-10006) | -2.41 | 3.47 | -7.90 | 1.99 | 2.92 | 2.07 | O3, O4 |
+| ff_hot | 99 (1-100; failed: 82) | 0.01 | 4.23 | 13.56 | 2.23 | 2.86 | 1.53 | O6 |
 
 At tt the one-sided 95 % upper bound of sigma from 98 samples is about 4.9 mV (chi-squared).
 Two of the 100 runs found no operating point (samples 20 and 66: Newton, gmin and source stepping
@@ -136,16 +138,15 @@ extracted core's wiring, not with mismatch; its cause in the layout is not looke
 
 At tt the measured sigma, 4.33 mV from 98 samples, meets the 5 mV aim with 0.67 mV to spare (its
 one-sided 95 % bound is about 4.9 mV). At ss_cold, 98 of 100 samples (O5) give 4.10 mV: under the
-aim. At ff_hot, 15 samples (O3 and O4) give 3.47 mV, and the estimate scaled from tt over seeds 1-9
-gives 4.5 mV: under 5 mV, but with only about 0.5 mV to spare, within what 15 samples can resolve;
-the 100-sample run there would settle it. In O5 two samples (17 and 74) found no operating point
-even with abstol 1e-10 (tools/offset.py --allow-failed names them; the make target fails on them). The limit of
+aim. At ff_hot, 99 of 100 samples (O6) give 4.23 mV: under the aim at every corner. In O5 two samples
+(17 and 74) and in O6 one (82) found no operating point even with abstol 1e-10 (tools/offset.py
+--allow-failed names them; the make target fails on them). The limit of
 10 mV is met at every corner with a factor of 2 or more. Were the aim missed, the first
 contributor to blame would be the followers (2.9-3.2 mV of the total at every corner, estimate
 2.6 mV); the pixels' part (2.2 mV at tt over 98 samples; 0.95, 1.07 and 0.96 mV at tt, ss_cold and
 ff_hot over seeds 1-9) is the one that the estimate does not hold at all; the rest (OTA) is
 1.5-2.3 mV.
 
-Not run: fpn at ff_hot beyond 15 samples (the make target runs 100); testmode at
+Not run: testmode at
 tt beyond seed 9 and at ss_cold and ff_hot at all; samples 20 and 66 at tt again with the 200 us
 fallback.

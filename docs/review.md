@@ -35,7 +35,7 @@ every corner, schematic), and the sequencer holds every control off while rst_n 
 | FC-1 | the leaf schematics were netlists in disguise | every leaf is a drawn xschem schematic (xschem/*.sch, pictures in docs/schematics/); the typing script and device lists are removed; each drawn netlist was compared once with the typed-out one, device by device and net by net | all eight equal (ports, devices, parameters, nets); fpd_lsh (new) drawn directly |
 | FC-2 | read noise over its limit | three recorded attempts in docs/failures.md, noise bench (signoff sim) | open: best 485.3 uV at tt, 85 C (attempt 3, estimate, schematic, with the 6 pF SC capacitors since reverted); with the core extracted the deck cannot name the core's devices and does not run in CI, and on the schematic the present design's deck finds no operating point in one held state (docs/failures.md). In signoff/pending |
 | FC-3 | test-mode offset fails per column under mismatch | larger column followers (80 um^2) and OTA input pair and mirror (docs/offset.md, hand estimate 3.0 mV against 5.9 mV for the first cut); `make offset`: testmode over the fpn seeds (tools/offset.py, tests/test_offset.py) | 9 of 9 samples within 10 mV at tt (offset_a, offset_b, both; sigma 3.4-3.5 mV; offset_b's mean -3.1 mV, about 2 % outside as a normal estimate); the corners not run (signoff/pending, offset_yield) |
-| FC-4 | fpn_offset met without statistical margin | `make offset`: fpn with 100 samples at each corner (docs/offset.md) | sigma 4.33 mV at tt (98 of 100 samples, extracted core; the estimate's own terms within about 10 %, the pixels' dark level 2.23 mV not estimated), 4.10 mV at ss_cold (98 of 100 samples), 3.47 mV at ff_hot over 15 samples (about 4.5 mV scaled from tt): under the 5 mV aim at tt and ss_cold; ff_hot's 100 samples not run |
+| FC-4 | fpn_offset met without statistical margin | `make offset`: fpn with 100 samples at each corner (docs/offset.md) | sigma 4.33 mV at tt (98 of 100 samples, extracted core; the estimate's own terms within about 10 %, the pixels' dark level 2.23 mV not estimated), 4.10 mV at ss_cold (98 of 100 samples), 4.23 mV at ff_hot (99 of 100): under the 5 mV aim at every corner; 3 of 300 samples without an operating point (signoff/pending, op_convergence) |
 | FC-5 | the transfer gate over an overexposed photodiode | benches/oxide.spice: pixel A at 3 nA, tx - pd_a and its time above 3.3 V | pd_a falls to -0.25 V; tx - pd_a at most 2.54 V, 0 ns above 3.3 V: the channel lifts the photodiode during the tx edge (bench photodiode model, make oxide at ff_hot, schematic shifters). No change made |
 | FC-6 | overload memory | recovery bench, row overload_recovery (max 1 mV, every corner, the project's configuration) | cause: the output line's charge joined the OTA in phi1; colsel now only in the phi2 phases: 0.54 mV at tt (signoff sim recovery, 6 pF SC capacitors, schematic core); 1.02-1.26 mV over the corners with the core extracted (run B): open in signoff/pending |
 | FC-7 | supply steps between the phases reach vout times 4 | recovery bench, row supply_step (1 mV) | vbsf filter resistors on an n-well at vdd: 9.97 to 2.97 mV per 100 mV at tt (signoff sim recovery, schematic core); 3.96-4.78 mV with the core extracted (run B); open against the 1 mV aim (signoff/pending) |
