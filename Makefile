@@ -138,7 +138,7 @@ crossings: netlists rtl corenet layout
 # testmode bench take no samples and would add a plain run). One fpn run took 2.5-3.3 minutes and
 # one testmode run about 5 on one core of a shared machine: the default's 600 runs take about 13
 # hours at OFFSET_J = 3.
-#   make offset                                  everything, corner by corner (fpn, then testmode)
+#   make offset                                  everything: fpn at every corner, then testmode, then the table
 #   make offset-fpn OFFSET_CORNERS=tt            one step; offset-testmode, offset-table likewise
 #   make offset OFFSET_SAMPLES=20 OFFSET_J=8     fewer samples, more cores
 OFFSET_SAMPLES ?= 100
@@ -154,16 +154,10 @@ empty :=
 space := $(empty) $(empty)
 
 .PHONY: offset offset-toml offset-fpn offset-testmode offset-table
-offset: $(OFFSET_DEPS) offset-toml
-	@set -e; for c in $(OFFSET_CORNERS); do \
-	  echo "== fpn, $(OFFSET_SAMPLES) samples at $$c"; \
-	  signoff sim $(OFFSET_TOML) fpn --samples $(OFFSET_SAMPLES) --corner $$c -j $(OFFSET_J) --out $(OFFSET_OUT)/fpn_$$c || echo "signoff sim fpn at $$c exited $$?"; \
-	  echo "== testmode, samples 1-$(OFFSET_TM_SAMPLES) at $$c"; \
-	  signoff sim $(OFFSET_TOML) tm_mc --samples $(OFFSET_TM_SAMPLES) --corner $$c -j $(OFFSET_J) --out $(OFFSET_OUT)/testmode_$$c || echo "signoff sim tm_mc at $$c exited $$?"; \
-	done
+offset: offset-fpn offset-testmode
 	@# signoff sim's exit code is printed, not obeyed (it fails when fpn's sigma passes 10 mV, which
 	@# the table records); tools/offset.py fails on any run that left no figures and on any corner
-	@# or sample missing.
+	@# or sample missing. A fresh make reads the run folders that the two steps wrote.
 	@$(MAKE) --no-print-directory offset-table
 
 offset-toml: $(OFFSET_BASE)
