@@ -173,6 +173,6 @@ offset-testmode: $(OFFSET_DEPS) offset-toml
 	  signoff sim $(OFFSET_TOML) tm_mc --samples $(OFFSET_TM_SAMPLES) --corner $$c -j $(OFFSET_J) --out $(OFFSET_OUT)/testmode_$$c || echo "signoff sim tm_mc at $$c exited $$?"; done
 
 offset-table:
-	@mkdir -p $(OFFSET_OUT); set -o pipefail; python3 tools/offset.py $(wildcard $(OFFSET_OUT)/fpn_* $(OFFSET_OUT)/testmode_*) \
+	@mkdir -p $(OFFSET_OUT); set -o pipefail; python3 tools/offset.py $(wildcard $(OFFSET_CORNERS:%=$(OFFSET_OUT)/fpn_%) $(OFFSET_CORNERS:%=$(OFFSET_OUT)/testmode_%)) \
 	  --corners $(subst $(space),$(comma),$(strip $(OFFSET_CORNERS))) --samples $(OFFSET_SAMPLES) --tm-samples $(OFFSET_TM_SAMPLES) \
 	  | tee $(OFFSET_OUT)/offset.md
