@@ -8,18 +8,22 @@ FOYPD chain bench: the whole column-pair readout on transistors, sequencer in th
 * (tools/measure.py chain). g_col: the column-to-output gain from frames 1 and 2, offsets removed
 * (make gtyp commits it as g_typ).
 * Figure chain.power_mw: mean power of all supplies (vdd, vddd, vrd, vrg) over the row that reads frame 2.
-* Rows start with the sequencer's tick 0 at 1.051 us + n 20 us (benches/inc/seq_drive). Rows 0
-* and 1 follow reset and are not read: the first row after reset reads about 3.5 mV low at
-* ss_cold while the follower bias line settles (docs/failures.md). Row n + 1 reads frame n, whose
-* light is set at the previous row's photodiode reset (tick 73).
+* Rows start with the sequencer's tick 0 at 1.051 us + n 20 us (benches/inc/seq_drive). Row 0
+* follows reset and is not read: its hold nodes and SC stage start from the operating point of
+* the all-off reset state. The photodiodes start as after their reset (.ic below); row 1 then reads
+* within 0.25 mV of later rows at ss_cold (docs/failures.md, "The first row after reset"). Row n
+* reads frame n, whose light is set at the previous row's photodiode reset (tick 73).
 .include $ROOT/benches/inc/env.spice
 .include $ROOT/benches/g_typ.spice
-.param t0 = 21.051u trow = 20u tk = 100n
+.param t0 = 1.051u trow = 20u tk = 100n
 .csparam vddc = {vdd} vdddc = {vddd} gtc = {g_typ}
 ipa pd_a 0 pwl(0 250p {t0+trow+73*tk} 250p {t0+trow+73*tk+1n} 100p
 + {t0+2*trow+73*tk} 100p {t0+2*trow+73*tk+1n} 175p)
 ipb pd_b 0 pwl(0 100p {t0+trow+73*tk} 100p {t0+trow+73*tk+1n} 250p
 + {t0+2*trow+73*tk} 250p {t0+2*trow+73*tk+1n} 175p)
+* The photodiodes start as after a photodiode reset, at vrd (2.0 V), as in an array that was
+* running; from the all-off operating point they would start near 0 V, a full well.
+.ic v(pd_a)=2.0 v(pd_b)=2.0
 vtsrc vt0 0 0
 xdrv vddd 0 c_rst c_tx c_sel c_shr c_shs c_tsta c_tstb c_prst c_par c_pas c_pbr c_pbs c_pcf2
 + c_colsel vld_d vld_s fpd_drive
@@ -28,16 +32,16 @@ set num_threads=1
 set xtrtol=7
 save v(col_a) v(col_b) v(xdut.ra) v(xdut.sa) v(xdut.rb) v(xdut.sb) v(vout) v(vref) v(vld_d) v(vld_s)
 + i(vdd) i(vddd) i(vrd) i(vrg)
-tran 20n 101u
+tran 20n 81u
 let g = gtc
 echo "g_typ = $&g"
 let nrows = 3
-let t0c = 21.051u
+let t0c = 1.051u
 let trowc = 20u
 source $ROOT/benches/inc/rows.ctl
 echo "vddd_v = $&vdddc"
 let pw = -(vddc*i(vdd) + vdddc*i(vddd) + 2.0*i(vrd) + 3.6*i(vrg))
-meas tran pavg avg pw from=61.051u to=81.051u
+meas tran pavg avg pw from=41.051u to=61.051u
 let pmw = pavg*1000
 echo "power_mw = $&pmw"
 wrdata chain_wave.txt v(vout) v(vref) v(vld_d) v(vld_s)

@@ -16,7 +16,8 @@ FOYPD core settling bench: the drawn core alone, signal hold of column A 2 us af
 *   switches and wire, 15 fF;
 * - supplies through 1 ohm; vref = vdd/2 through 10 ohm with 1 nF; the tester's pin idles at 0 V
 *   through 50 ohm and 20 pF; photodiodes are the bench model (5 fF and a PWL current).
-* Rows: 0 and 1 dark (row 1's shs samples the bus at its reset level); the light on A rises to
+* Rows: 0 and 1 dark (row 1's shs samples the bus at its reset level; in every row shs's preset,
+* ticks 1-6, first sets the signal hold to the reset level, as the sequencer does); the light on A rises to
 * 300 pA at row 1's photodiode reset (tick 73); row 2's shs (tick 40) finds the hold at the reset
 * level and the bus about 0.35 V below it, then stays on (with sel) to the end of the run, as the
 * chain's settling bench holds the sample clock.
@@ -81,15 +82,22 @@ vshr shr0 0 pulse(0 {vh} {r0+8*tk} {tr} {tr} {20*tk-tr} {trow})
 rshr shr0 shr 50
 vshrb shrb0 0 pulse({vh} 0 {r0+8*tk} {tr} {tr} {20*tk-tr} {trow})
 rshrb shrb0 shrb 50
-* shs: 40-69 of rows 0 and 1; from tick 40 of row 2 to the end; and its complement
+* shs: 1-6 (the signal hold's preset) and 40-69 of rows 0 and 1; 1-6 and from tick 40 of row 2
+* to the end; and its complement
 vshs shs0 0 pwl(0 0
++ {r0+1*tk} 0 {r0+1*tk+tr} {vh} {r0+7*tk} {vh} {r0+7*tk+tr} 0
 + {r0+40*tk} 0 {r0+40*tk+tr} {vh} {r0+70*tk} {vh} {r0+70*tk+tr} 0
++ {r1+1*tk} 0 {r1+1*tk+tr} {vh} {r1+7*tk} {vh} {r1+7*tk+tr} 0
 + {r1+40*tk} 0 {r1+40*tk+tr} {vh} {r1+70*tk} {vh} {r1+70*tk+tr} 0
++ {r2+1*tk} 0 {r2+1*tk+tr} {vh} {r2+7*tk} {vh} {r2+7*tk+tr} 0
 + {r2+40*tk} 0 {r2+40*tk+tr} {vh})
 rshs shs0 shs 50
 vshsb shsb0 0 pwl(0 {vh}
++ {r0+1*tk} {vh} {r0+1*tk+tr} 0 {r0+7*tk} 0 {r0+7*tk+tr} {vh}
 + {r0+40*tk} {vh} {r0+40*tk+tr} 0 {r0+70*tk} 0 {r0+70*tk+tr} {vh}
++ {r1+1*tk} {vh} {r1+1*tk+tr} 0 {r1+7*tk} 0 {r1+7*tk+tr} {vh}
 + {r1+40*tk} {vh} {r1+40*tk+tr} 0 {r1+70*tk} 0 {r1+70*tk+tr} {vh}
++ {r2+1*tk} {vh} {r2+1*tk+tr} 0 {r2+7*tk} 0 {r2+7*tk+tr} {vh}
 + {r2+40*tk} {vh} {r2+40*tk+tr} 0)
 rshsb shsb0 shsb 50
 * test injection off on both buses (normal mode): tst low, its complement at vdd
@@ -116,6 +124,11 @@ set num_threads=1
 option rshunt=1e14
 save v(col_a) v(xcore.xca.xhs.h) v(shs) v(sel)
 tran 20n 67.3u
+* the hold node and shs against time into the run's own folder, for the datasheet's curve
+* (tools/datasheet_plots.py); it prints nothing
+set wr_singlescale
+set wr_vecnames
+wrdata hold.dat v(xcore.xca.xhs.h) v(shs) v(col_a)
 * sentinels: a failed meas keeps the value it had; a figure is printed only when its meas read
 let m_tshs = -1
 let m_vat = -1e3

@@ -190,7 +190,8 @@ foreach p xdut.xcore.xca.xtsw xdut.xcore.xcb.xtsw
   set grp = ( $grp 5 5 )
 end
 set devs = ( $devs n.xdut.xsc.xnet.xm_rsn.nsg13_hv_nmos n.xdut.xsc.xnet.xm_rsp.nsg13_hv_pmos )
-set grp = ( $grp 6 6 )
+set devs = ( $devs n.xdut.xsc.xnet.xm_lrn.nsg13_hv_nmos n.xdut.xsc.xnet.xm_lrp.nsg13_hv_pmos )
+set grp = ( $grp 6 6 6 6 )
 foreach w xm_ar xm_as xm_br xm_bs
   set devs = ( $devs n.xdut.xsc.xnet.{$w}n.nsg13_hv_nmos n.xdut.xsc.xnet.{$w}p.nsg13_hv_pmos )
   set grp = ( $grp 7 7 )
@@ -388,7 +389,7 @@ if $run eq 1
 end
 if $run eq 2
   * ================= run 2: difference phi1 (prst, par, pbs, colsel) ========================
-  set on = ( prst par pbs colsel )
+  set on = ( prst par pbs )
   foreach c $cn
     alter @v.xk_{$c}.vc[dc] = 0
   end

@@ -12,18 +12,21 @@ FOYPD recovery bench: a row after an overload, and a supply step between the two
 *                of supply step between the phases (FC-7).
 *   step_mv      the supply step as it reached the IP (vdd just before the step minus vdd at
 *                the instant V_d is read), printed so that the 100 mV can be seen.
-* Rows start with the sequencer's tick 0 at 1.051 us + n 20 us; rows 0 and 1 follow reset and are
-* not read (as in the chain bench). Row n + 1 reads frame n, whose light is set at the previous
-* row's photodiode reset (tick 73).
+* Rows start with the sequencer's tick 0 at 1.051 us + n 20 us; row 0 follows reset and is not read
+* (as in the chain bench; the photodiodes start as after their reset, .ic below). Row n reads
+* frame n, whose light is set at the previous row's photodiode reset (tick 73).
 .include $ROOT/benches/inc/env.spice
-.param t0 = 21.051u trow = 20u tk = 100n
+.param t0 = 1.051u trow = 20u tk = 100n
 .csparam vdddc = {vddd}
-* light: frame 1 from the start, frame 2 from row 2's photodiode reset, frames 3 and 4 from row 3's
+* light: frame 1 from the start, frame 2 from row 1's photodiode reset, frames 3 and 4 from row 2's
 ipa pd_a 0 pwl(0 200p {t0+trow+73*tk} 200p {t0+trow+73*tk+1n} 3n
 + {t0+2*trow+73*tk} 3n {t0+2*trow+73*tk+1n} 200p)
 ipb pd_b 0 100p
+* The photodiodes start as after a photodiode reset, at vrd (2.0 V), as in an array that was
+* running; from the all-off operating point they would start near 0 V, a full well.
+.ic v(pd_a)=2.0 v(pd_b)=2.0
 vtsrc vt0 0 0
-* the supply step while frame 4 is read (row 5): 100 mA into vdd's 1 ohm source resistance
+* the supply step while frame 4 is read (row 4): 100 mA into vdd's 1 ohm source resistance
 .param tsd = {t0+4*trow+86.5*tk} tsu = {t0+4*trow+140*tk}
 istep vdd 0 pwl(0 0 {tsd} 0 {tsd+10n} 100m {tsu} 100m {tsu+10n} 0)
 xdrv vddd 0 c_rst c_tx c_sel c_shr c_shs c_tsta c_tstb c_prst c_par c_pas c_pbr c_pbs c_pcf2
@@ -33,15 +36,15 @@ set num_threads=1
 set xtrtol=7
 save v(col_a) v(col_b) v(xdut.ra) v(xdut.sa) v(xdut.rb) v(xdut.sb) v(vout) v(vref) v(vld_d)
 + v(vdd)
-tran 20n 121u
+tran 20n 101u
 echo "vddd_v = $&vdddc"
 let nrows = 4
-let t0c = 21.051u
+let t0c = 1.051u
 let trowc = 20u
 source $ROOT/benches/inc/rows.ctl
 * the supply as it reached the IP: before the step, and where V_d of frame 4 is read
-let tb = 21.051u + 4*20u + 86*100n
-let ta = 21.051u + 4*20u + 107*100n - 10n
+let tb = 1.051u + 4*20u + 86*100n
+let ta = 1.051u + 4*20u + 107*100n - 10n
 let m_vb = -1
 let m_va = -1
 meas tran m_vb find v(vdd) at=$&tb

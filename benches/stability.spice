@@ -1,4 +1,4 @@
-FOYPD SC stage stability: OTA loop phase margin by Tian's probe in reset, difference, sum and idle
+FOYPD SC stage stability: OTA loop phase margin by Tian's probe in reset, difference and sum
 * stability.pm_deg: the worst phase margin of the OTA loop over the states below, with the loop
 * broken at the OTA output by Tian's probe: a 0 V source vprb in series between the OTA output (oa)
 * and the network's output node (ob), and a current source iprb into ob. Two AC runs: (1) voltage
@@ -8,9 +8,10 @@ FOYPD SC stage stability: OTA loop phase margin by Tian's probe in reset, differ
 * Middlebrook's combination of the two injections as used by Tian, Visvanathan, Hantgan and Kundert,
 * "Striving for small-signal stability", IEEE Circuits and Devices Magazine 17(1), 2001.
 * PM = 180 + phase(T) at |T| = 1; every crossing of |T| = 1 is taken and the worst counts.
-* States (controls held at vdd levels through 50 ohm): reset (difference phi1: prst, par, pbs,
-* colsel), reset_s (sum phi1: prst, par, pbr, pcf2, colsel), diff (difference phi2: pas, pbr,
-* colsel), sum (sum phi2: pas, pbs, pcf2, colsel), idle (prst, par, pbs; colsel open).
+* States (controls held at vdd levels through 50 ohm), as the row table sets them: reset
+* (difference phi1, which is also the state between rows: prst, par, pbs; colsel open, the line
+* held at vref by the line reset), reset_s (sum phi1: prst, par, pbr, pcf2; colsel open),
+* diff (difference phi2: pas, pbr, colsel), sum (sum phi2: pas, pbs, pcf2, colsel).
 * Loads in place: ra, sa, rb, sb through 2 kohm (the followers), vref = vdd/2 through 10 ohm with
 * 1 nF, vout with 1.5 pF cparasitic plus 1 pF cap_cmim (and 10 Gohm of bench leakage, so vout has a
 * DC point while colsel is open).
@@ -25,7 +26,7 @@ FOYPD SC stage stability: OTA loop phase margin by Tian's probe in reset, differ
 * with 106.1 pF on the load side: the driver's impedance is twice the load's at crossover), must read
 * PM 51.90 deg at 786.2 kHz (analytic); a single-injection ratio reads it wrong. The deck fails if
 * it is off by more than 0.3 deg or 1%.
-* Figures: pm_reset, pm_reset_s, pm_diff, pm_sum, pm_idle, ugf_* (Hz), pm_deg = the minimum,
+* Figures: pm_reset, pm_reset_s, pm_diff, pm_sum, ugf_* (Hz), pm_deg = the minimum,
 * dcpath_hz, dcpath_dec, pm_ref, ugf_ref.
 
 * one copy of the stage in one state: the network and the OTA with the probe between them
@@ -71,7 +72,7 @@ r12 c12 pcf2b 50
 r13 c13 colsel 50
 r14 c14 colselb 50
 xnet ra sa rb sb inn ob vout prst prstb par parb pas pasb pbr pbrb pbs pbsb pcf2 pcf2b
-+ colsel colselb vdd 0 fpd_scnet
++ colsel colselb vref vdd 0 fpd_scnet
 xota vref inn oa vbn vbnc vbp vbpc vdd 0 fpd_ota
 * Tian's probe
 vprb ob oa dc 0 ac 1
@@ -85,11 +86,10 @@ rvo vout 0 10g
 .ends sc_loop
 
 vsup vdd 0 {vdd}
-xreset vdd sc_loop kprst=1 kpar=1 kpbs=1 kcs=1
-xreset_s vdd sc_loop kprst=1 kpar=1 kpbr=1 kcf2=1 kcs=1
+xreset vdd sc_loop kprst=1 kpar=1 kpbs=1
+xreset_s vdd sc_loop kprst=1 kpar=1 kpbr=1 kcf2=1
 xdiff vdd sc_loop kpas=1 kpbr=1 kcs=1
 xsum vdd sc_loop kpas=1 kpbs=1 kcf2=1 kcs=1
-xidle vdd sc_loop kprst=1 kpar=1 kpbs=1
 
 * known-answer loop (ideal bench elements only), with the same probe
 .subckt ref_loop
@@ -115,13 +115,11 @@ alter @v.xreset.vprb[acmag]=0
 alter @v.xreset_s.vprb[acmag]=0
 alter @v.xdiff.vprb[acmag]=0
 alter @v.xsum.vprb[acmag]=0
-alter @v.xidle.vprb[acmag]=0
 alter @v.xref.vprb[acmag]=0
 alter @i.xreset.iprb[acmag]=1
 alter @i.xreset_s.iprb[acmag]=1
 alter @i.xdiff.iprb[acmag]=1
 alter @i.xsum.iprb[acmag]=1
-alter @i.xidle.iprb[acmag]=1
 alter @i.xref.iprb[acmag]=1
 * run 2: current injection
 ac dec 50 1 10g
@@ -130,9 +128,13 @@ let fr = real(frequency)
 let nf = length(fr)
 let pm_deg = 1000
 let ugf_dmin = 1e30
-* states in this order; the sixth is the known-answer loop
+* states in this order; the fifth is the known-answer loop
+* the loop gain of each state (|T| and phase in deg against frequency) into the run's own folder,
+* for the datasheet's curve (tools/datasheet_plots.py); it prints nothing
+set wr_singlescale
+set wr_vecnames
 let ist = 0
-foreach st reset reset_s diff sum idle ref
+foreach st reset reset_s diff sum ref
   let ist = ist + 1
   let tv = -{$run1}.v(x{$st}.oa) / {$run1}.v(x{$st}.ob)
   let ip = {$run2}.i(v.x{$st}.vprb)
@@ -140,6 +142,7 @@ foreach st reset reset_s diff sum idle ref
   let tt = (tv * ti - 1) / (tv + ti + 2)
   let tm = mag(tt)
   let tp = cph(tt) * 180 / pi
+  wrdata loop_{$st}.dat tm tp
   if abs(tp[0]) > 30
     echo "error: state $st: loop gain at 1 Hz is not positive real (phase $&tp[0] deg)"
     quit 1
@@ -174,7 +177,7 @@ foreach st reset reset_s diff sum idle ref
   echo "pm_{$st} = $&pmw"
   echo "ugf_{$st} = $&ugf"
   echo "crossings of |T| = 1 in state $st: $&ncross"
-  if ist = 6
+  if ist = 5
     if abs(pmw - 51.90) > 0.3
       echo "error: known-answer loop reads PM $&pmw deg, not 51.90"
       quit 1

@@ -10,11 +10,15 @@
 //
 // Row table (FOYPD architecture, section 3 'Row sequence', with the design review's DR-1 to DR-3):
 //   sel 0-70 (off in test mode)       rst 1-5 and 71-75         tx 29-38 and 71-75
-//   shr 8-27                          shs 40-69                 tsta/tstb 7-70 (test mode)
+//   shr 8-27                          shs 1-6 and 40-69         tsta/tstb 7-70 (test mode)
 //   colsel 87-106 and 119-138         prst 76-84 and 108-116    par 76-85 and 108-117
 //   pbs 76-85 and 119-138             pas 87-106 and 119-138    pbr 87-106 and 108-117
 //   pcf2 108-139                      vld_d 106                 vld_s 138
 //   dead ticks 86, 107, 118; prst opens one tick before the plate switches (84, 116).
+//   shs 1-6 presets the signal hold to the bus's reset level before shr samples it: the signal
+//   hold then leaves each row's reset level, not the previous row's signal, so neither its
+//   settling nor its coupling to the reset hold (about 1.3 fF in the drawn core) carries one row
+//   into the next (design review FC-6, overload memory).
 //   colsel joins the output line only in the two amplifying phases (phi2): the line holds the
 //   previous sample, and charge it brings to the OTA output then flows while C_f1 closes the
 //   loop, not while phi1 sets the charge on the summing node (design review FC-6).
@@ -78,7 +82,7 @@ module fpd_seq (
             rst    <= span(t, 1, 5) || span(t, 71, 75);
             tx     <= span(t, 29, 38) || span(t, 71, 75);
             shr    <= span(t, 8, 27);
-            shs    <= span(t, 40, 69);
+            shs    <= span(t, 1, 6) || span(t, 40, 69);
             tsta   <= test_en && test_a && span(t, 7, 70);
             tstb   <= test_en && test_b && span(t, 7, 70);
             colsel <= span(t, 87, 106) | span(t, 119, 138);

@@ -9,7 +9,7 @@
 + colsel colselb vbn vbnc vbp vbpc vdd vss
 * the capacitor network, its switches and the column-select gate
 xnet ra sa rb sb inn out vout prst prstb par parb pas pasb pbr pbrb pbs pbsb pcf2 pcf2b
-+ colsel colselb vdd vss fpd_scnet
++ colsel colselb vref vdd vss fpd_scnet
 * the OTA: inp = vref, inn = summing node, 40 uA
 xota vref inn out vbn vbnc vbp vbpc vdd vss fpd_ota
 .ends fpd_sc

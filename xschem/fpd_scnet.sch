@@ -31,6 +31,7 @@ C {ipin.sym} 40 -340 0 0 {name=p18 lab=pcf2}
 C {ipin.sym} 40 -310 0 0 {name=p19 lab=pcf2b}
 C {ipin.sym} 40 -280 0 0 {name=p20 lab=colsel}
 C {ipin.sym} 40 -250 0 0 {name=p21 lab=colselb}
+C {ipin.sym} 40 -220 0 0 {name=p24 lab=vref}
 C {iopin.sym} 40 -460 0 1 {name=p22 lab=vdd}
 C {iopin.sym} 40 1400 0 1 {name=p23 lab=vss}
 T {switch controls, to their gates by label} 60 -440 0 0 0.2 0.2 {layer=13}
@@ -335,3 +336,31 @@ C {lab_pin.sym} 2300 340 0 0 {name=l26 lab=vdd}
 N 2340 370 2340 420 {lab=vout}
 N 2160 420 2340 420 {lab=vout}
 N 2340 420 2540 420 {lab=vout}
+N 2160 420 2160 610 {lab=vout}
+N 2340 420 2340 610 {lab=vout}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2140 640 0 0 {name=M_lrn w=2u l=0.6u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+T {M_lrn: line reset NMOS, gate prst: sets
+the output line to vref in each phi1 and
+between rows, after the next stage has
+sampled, so that every phi2 starts from
+vref and not from the previous sample
+(the OTA then settles a step of V - vref
+alone: no memory of the previous row,
+design review FC-6); as M_csn, under
+5 kohm into 2.5 pF, about 12 ns} 1800 600 0 0 0.18 0.18 {layer=8}
+N 2120 640 2080 640 {lab=prst}
+C {lab_pin.sym} 2080 640 0 0 {name=l40 lab=prst}
+N 2160 640 2200 640 {lab=vss}
+C {lab_pin.sym} 2200 640 0 1 {name=l41 lab=vss}
+N 2160 670 2160 720 {lab=vref}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2360 640 2 0 {name=M_lrp w=4u l=0.5u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+T {M_lrp: line reset PMOS,
+gate prstb} 2440 600 0 0 0.18 0.18 {layer=8}
+N 2380 640 2420 640 {lab=prstb}
+C {lab_pin.sym} 2420 640 0 1 {name=l42 lab=prstb}
+N 2340 640 2300 640 {lab=vdd}
+C {lab_pin.sym} 2300 640 0 0 {name=l43 lab=vdd}
+N 2340 670 2340 720 {lab=vref}
+N 2160 720 2340 720 {lab=vref}
+N 2340 720 2540 720 {lab=vref}
+C {lab_pin.sym} 2540 720 0 1 {name=l44 lab=vref}

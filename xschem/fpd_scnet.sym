@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -20 80 -20 80 360 -80 360 -80 -20 {}
+P 4 5 -80 -20 80 -20 80 380 -80 380 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=ra dir=in}
 L 4 -100 0 -80 0 {}
 T {ra} -75 -6 0 0 0.2 0.2 {}
@@ -71,11 +71,14 @@ T {colsel} -75 314 0 0 0.2 0.2 {}
 B 5 -102.5 337.5 -97.5 342.5 {name=colselb dir=in}
 L 4 -100 340 -80 340 {}
 T {colselb} -75 334 0 0 0.2 0.2 {}
+B 5 -102.5 357.5 -97.5 362.5 {name=vref dir=in}
+L 4 -100 360 -80 360 {}
+T {vref} -75 354 0 0 0.2 0.2 {}
 B 5 97.5 57.5 102.5 62.5 {name=vdd dir=inout}
 L 4 100 60 80 60 {}
 T {vdd} 75 54 0 1 0.2 0.2 {}
 B 5 97.5 77.5 102.5 82.5 {name=vss dir=inout}
 L 4 100 80 80 80 {}
 T {vss} 75 74 0 1 0.2 0.2 {}
-T {@symname} 0 365 0 0 0.25 0.25 {}
+T {@symname} 0 385 0 0 0.25 0.25 {}
 T {@name} 0 -40 0 0 0.25 0.25 {}

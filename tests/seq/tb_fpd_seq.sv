@@ -51,7 +51,7 @@ module tb_fpd_seq;
         edges(1, 29, 39, 71, 76);  // tx 29-38, 71-75
         edges(2, 0, 71, -1, -1);  // sel 0-70 (normal mode)
         edges(3, 8, 28, -1, -1);  // shr 8-27
-        edges(4, 40, 70, -1, -1);  // shs 40-69
+        edges(4, 1, 7, 40, 70);  // shs 1-6 (signal hold preset) and 40-69
         edges(5, 7, 71, -1, -1);  // tsta 7-70 (test mode, bus A)
         edges(6, 7, 71, -1, -1);  // tstb 7-70 (test mode, bus B)
         idle_v[7] = 1'b1;

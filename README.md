@@ -90,9 +90,9 @@ Planted faults, both caught in run C: the bias start-up slip (foypd.toml) misses
 
 The plot (the chain bench at tt in run B, core extracted; `make sim` draws it) shows the technique: frame (250, 100) pA puts V_d above
 vref, the swapped frame (100, 250) puts it the same distance below, equal light (175, 175) gives
-vref, and V_s follows the sum of both. The first two rows after reset are not read: the follower
-bias line settles from the reset state (the first row after reset reads about 3.5 mV low at
-ss_cold).
+vref, and V_s follows the sum of both. Row 0 after reset is not read: its holds and SC stage
+start from the all-off reset state; row 1 reads within 0.25 mV of the later rows at ss_cold
+(docs/failures.md, "The first row after reset").
 
 Every figure above is from the schematic (xschem leaves netlisted by `make netlists`, with
 estimated wire loads), simulated by `signoff run signoff/foypd.toml` in the run named in its
@@ -157,7 +157,10 @@ the 14 controls and vld_d, vld_s. The row table is in rtl/fpd_seq.sv's header.
 **When the next stage samples vout.** colsel joins the SC output to the line only in the two
 amplifying phases: ticks 87-106 (difference) and 119-138 (sum). V_d has settled by the end of tick
 106 and V_s by the end of tick 138. On those edges colsel and the plate switches open together and
-vld_d (vld_s) falls; the line then holds its value on its own capacitance until the next phase.
+vld_d (vld_s) falls; the line then holds its value on its own capacitance until the next reset of
+the line: in both prst phases (ticks 76-84 and 108-116) a transmission gate in fpd_scnet sets vout
+to vref, so that no phase starts from the previous sample (design review FC-6). V_d therefore
+stays on the line for one tick after vld_d falls (tick 107), V_s until tick 75 of the next row.
 The next stage samples while vld_d (vld_s) is high, at the latest on its falling edge; the benches
 read vout 10 ns before it.
 
