@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: all netlists rtl sim test gtyp clean corenet venv layout rules oxide crossings
+.PHONY: all netlists rtl sim test gtyp clean corenet venv layout rules oxide crossings logic flow curves
 all: netlists rtl corenet
 
 netlists: $(NETLISTS)
@@ -84,12 +84,16 @@ sim: netlists rtl corenet venv
 
 # All of CI: netlists, the unit tests, sign-off of every committed configuration, the open list.
 CONFIGS = $(filter-out %.limits.toml,$(shell git ls-files 'signoff/*.toml'))
+# pytest runs beside the sign-off runs (one of its tests simulates the chain at typical for about
+# four minutes); its output is printed when it ends, and any failure of the three fails the target.
 test: netlists rtl corenet venv layout
-	$(PY) -m pytest -q tests
 	@echo "== IHP rules LU.b and wide-metal spacing on the drawn core (tools/ihp_rules.py)"
 	$(PY) tools/ihp_rules.py build/layout/fpd_core.gds --top fpd_core
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
-	@echo "== signoff/pending (open items)"; cat signoff/pending
+	@rc=0; echo "== pytest (output below, when it ends)"; \
+	$(PY) -m pytest -q tests > build/pytest.log 2>&1 & pyt=$$!; \
+	for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
+	wait $$pyt || rc=1; echo "== pytest"; cat build/pytest.log; \
+	echo "== signoff/pending (open items)"; cat signoff/pending; exit $$rc
 
 # Oxide stress (design-review findings DR-11 and FC-5), outside CI: one chain-like run at ff_hot
 # with an overexposed pixel and every node saved (benches/oxide.spice), then each MOS device's
@@ -176,3 +180,24 @@ offset-table:
 	@mkdir -p $(OFFSET_OUT); set -o pipefail; python3 tools/offset.py $(wildcard $(OFFSET_CORNERS:%=$(OFFSET_OUT)/fpn_%) $(OFFSET_CORNERS:%=$(OFFSET_OUT)/testmode_%)) \
 	  --corners $(subst $(space),$(comma),$(strip $(OFFSET_CORNERS))) --samples $(OFFSET_SAMPLES) --tm-samples $(OFFSET_TM_SAMPLES) \
 	  | tee $(OFFSET_OUT)/offset.md
+
+# The sequencer's bench around the model in Icarus (tests/logic/run.py): prints failures,
+# unknown_outputs, checks and value_checks; the bench's output goes to build/logic/bench.log.
+logic:
+	python3 tests/logic/run.py
+
+# The sequencer through the kit's stock ORFS flow (flow/run.sh, two threads, about 3 minutes) and
+# its figures, then the routed block's picture for the docs (docs/fpd_seq_routed.png).
+flow:
+	bash flow/run.sh build/flow
+	klayout -zz -r flow/png.py -rd gds=build/flow/results/ihp-sg13g2/fpd_seq/base/6_final.gds -rd png=docs/fpd_seq_routed.png
+
+# The datasheet's curves, outside CI (tools/datasheet_plots.py): V_d and V_s against the light,
+# the INL at 2.7 V, the rejection and offset over the mismatch samples, the OTA loop gain and the
+# signal hold's settling, from the benches' run folders that `signoff run` and `signoff sim` leave
+# under build/signoff/; a curve whose bench has not run fails (CURVES_FLAGS=--allow-missing skips
+# it). The PNGs go to build/curves/ (CURVES_OUT=docs/datasheet for the datasheet's copies).
+CURVES_OUT ?= build/curves
+CURVES_FLAGS ?=
+curves: venv
+	$(PY) tools/datasheet_plots.py build/signoff --out $(CURVES_OUT) $(CURVES_FLAGS)

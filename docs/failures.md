@@ -68,6 +68,17 @@ schematic (signoff sim at the corner named) unless a line says otherwise.
   several rows to settle from that step, and its drift between phi1 and phi2 reaches vout times 4.
   Fix in the benches: two rows after reset before the first frame is read. The datasheet states
   that the first rows after reset settle.
+- **The first row after reset still read 1 mV off once vbsf had its filter on an n-well.** Skipping
+  two rows cost every chain bench 20 us of transient. Looked at again on the chain at ss_cold with
+  175 pA on both pixels in every row (schematic SC stage, core extracted): the vbsf share was gone;
+  what was left came from three memories, each of the state before the first row. The output line
+  held whatever the OTA had driven last; the signal holds started from the all-off operating point
+  and not from a row's reset level; and the photodiodes started near 0 V (a full well) instead of
+  at their reset level, so B's first reset sample carried the tail of a large transfer (+0.96 mV in
+  V_d). Fix in the circuit: the line reset (below) and the signal-hold preset in ticks 1-6 (below);
+  in the benches, the photodiodes start at vrd (`.ic v(pd_a)=2.0 v(pd_b)=2.0`), as in an array
+  that was running. Row 1 then reads V_d within 0.22 mV and V_s within 0.07 mV of the later rows,
+  and every chain bench skips only row 0.
 
 ## Read noise
 
@@ -115,6 +126,19 @@ order: holds, pixel, SC reset, phi1, phi2, bias.
   phases (ticks 87-106 and 119-138), where the charge the line brings flows from the OTA output
   with C_f1 closing the loop: 0.54 mV. The same memory made every difference depend on the
   previous row's sum by about 1 %.
+- **After that mend, 1.21 mV at tt with the core extracted (1.02-1.26 mV over the corners, run B).**
+  Two more memories, each found by holding all else equal in the recovery bench. (1) The output
+  line: the OTA settles the line's charge in phi2 with C_f1 in the loop, but with 3 pF of
+  compensation its time constant is 0.28-0.36 us, and 2 us of phi2 left 0.1 % of the step from the
+  previous row's sample on the line (1.27 mV after a clipped sum). Fix: a transmission gate (fpd_scnet,
+  M_lrn 2/0.6 um and M_lrp 4/0.5 um, gate prst) resets vout to vref in both prst phases, while
+  colsel is open, so each phi2 starts from vref whatever came before. (2) The signal hold: it
+  started each row from the previous row's signal level, and its 1.26 fF to the reset hold in the
+  drawn core (0.59 fF to B's reset hold) carried an overload into the next reset sample. Fix: the
+  sequencer closes shs in ticks 1-6 as well, while the bus sits at its reset level, so the signal
+  hold leaves that level in every row. With both: 0.107 mV at tt, 0.038 mV at ss_cold
+  (signoff sim recovery, core extracted, SC stage schematic); the stability bench's states now
+  include the line reset (phase margin 87.2 deg at ss_cold).
 - **A 100 mV supply step between the phases moved V_d by 10.0 mV (tt).** Cause: the vbsf filter's
   resistors had their body capacitance to ground, so vbsf followed vdd only through the filter
   capacitors, and the four followers' loads changed current together between phi1 and phi2
@@ -241,3 +265,12 @@ order: holds, pixel, SC reset, phi1, phi2, bias.
 - **The OTA's output range ends at 1.99 V at ff, 2.7 V, 85 C (aim 2.05 V).** The hot fast
   devices' saturation voltage (the earlier "ff process at 2.7 V" failure), now inside the
   specification's ranges. Not mended; full-scale error there 0.100 %.
+
+## Sequencer flow (flow/run.sh)
+
+- **The kit's DRC on the routed block reported 15 markers on a clean route.** They are the deck's
+  global density and 800 um x 800 um fill-coverage rules, which judge a finished chip after its
+  fill, not a block without fill. Fix: tools/flow_figures.py counts them apart
+  (flow.density_markers, each such rule named in DENSITY_RULES and its description required to say
+  density or coverage); every other marker is a violation. The chip-level density check stays
+  open (signoff/pending, flow_density).

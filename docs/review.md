@@ -8,7 +8,7 @@ the first cut's CI run, schematic; run B and run C (CI) this design with the cor
 
 | id | finding | covered by | result |
 |---|---|---|---|
-| DR-1 | the sum phase ran at gain 2 (pcf2 only in the sum reset) | tests/test_seq.py: the Icarus bench checks both edges of pcf2 (108-139) in every row, and requires a copy of the RTL carrying the slip (tests/cases/seq_dr1.patch, pcf2 ending at 117) to fail; chain bench: the sum output against its specified gain 1 (chain.err_pct) | Icarus bench: 0 failures in 40,512 checks; the planted slip gives 220 failures (CI). chain.err_pct at most 0.112 % at every corner (run A of the README) |
+| DR-1 | the sum phase ran at gain 2 (pcf2 only in the sum reset) | tests/test_seq.py: the Icarus bench checks both edges of pcf2 (108-139) in every row, and requires a copy of the RTL carrying the slip (tests/cases/seq_dr1.patch, pcf2 ending at 117) to fail; chain bench: the sum output against its specified gain 1 (chain.err_pct); the logic bench (tests/logic/tb_fpd_logic.sv, signoff's `logic`, rows logic_bench and logic_reset) checks every control against the row table at every tick and V_d and V_s against the real-number model's equations, and the planted slip tests/faults/seq_pcf2_early.patch (pcf2 ending a tick early, a [[fault]] of signoff/foypd.toml) must fail it | Icarus bench: 0 failures in 40,512 checks; the planted slip gives 220 failures (CI). chain.err_pct at most 0.112 % at every corner (run A of the README). Logic bench: 0 failures in 92,448 checks (200 value reads), 0 unknown outputs after the reset with every input unknown; the pcf2 slip gives 26 failures (signoff sim logic; tests/test_logic.py) |
 | DR-2 | bottom-plate sampling was a race | tests/test_seq.py: prst falls at 85 and 117 (opens one tick before par/pbs and par/pbr), dead ticks 86, 107 and 118 | 0 failures (CI); fpn_offset sigma 8.03 mV at tt (run A); 4.03 mV over 32 samples at tt (run C, core extracted) |
 | DR-3 | the test switch carried the sink current and opened with shs | spice/fpd_col.spice: the sink's enable is the complement of the bus's test control; tests/test_seq.py checks tst_a/tst_b on 7-70; testmode bench (tm_* rows) | 0 failures (CI); test-mode gains within 1.15 % and offsets within 2.67 mV at every corner (run B, core extracted) |
 | DR-4 | the linear range tested one polarity | linearity bench: A swept with B dark and B swept with A dark, range_v the smaller; tests/test_measure.py checks that the smaller half is taken | lin_range 0.472 V at 2.7 V, worst at ff_hot, both halves within 0.03 mV of each other (run L of the README, core extracted) |
@@ -37,7 +37,7 @@ every corner, schematic), and the sequencer holds every control off while rst_n 
 | FC-3 | test-mode offset fails per column under mismatch | larger column followers (80 um^2) and OTA input pair and mirror (docs/offset.md, hand estimate 3.0 mV against 5.9 mV for the first cut); `make offset`: testmode over the fpn seeds (tools/offset.py, tests/test_offset.py) | 9 of 9 samples within 10 mV at tt (offset_a, offset_b, both; sigma 3.4-3.5 mV; offset_b's mean -3.1 mV, about 2 % outside as a normal estimate); the corners not run (signoff/pending, offset_yield) |
 | FC-4 | fpn_offset met without statistical margin | `make offset`: fpn with 100 samples at each corner (docs/offset.md) | sigma 4.33 mV at tt (98 of 100 samples, extracted core; the estimate's own terms within about 10 %, the pixels' dark level 2.23 mV not estimated), 4.10 mV at ss_cold (98 of 100 samples), 4.23 mV at ff_hot (99 of 100): under the 5 mV aim at every corner; 3 of 300 samples without an operating point (signoff/pending, op_convergence) |
 | FC-5 | the transfer gate over an overexposed photodiode | benches/oxide.spice: pixel A at 3 nA, tx - pd_a and its time above 3.3 V | pd_a falls to -0.25 V; tx - pd_a at most 2.54 V, 0 ns above 3.3 V: the channel lifts the photodiode during the tx edge (bench photodiode model, make oxide at ff_hot, schematic shifters). No change made |
-| FC-6 | overload memory | recovery bench, row overload_recovery (max 1 mV, every corner, the project's configuration) | cause: the output line's charge joined the OTA in phi1; colsel now only in the phi2 phases: 0.54 mV at tt (signoff sim recovery, 6 pF SC capacitors, schematic core); 1.02-1.26 mV over the corners with the core extracted (run B): open in signoff/pending |
+| FC-6 | overload memory | recovery bench, row overload_recovery (max 1 mV, every corner, the project's configuration); tests/test_seq.py checks the signal-hold preset (shs 1-6) and tests/logic checks it in every row | three causes, each mended in the circuit (docs/failures.md, "Recovery"): the output line's charge joined the OTA in phi1 (colsel now only in phi2); the line kept 0.1 % of its previous sample through phi2 (a line reset to vref in prst, fpd_scnet); the signal hold started from the previous row's signal (shs also in ticks 1-6). 0.107 mV at tt, 0.038 mV at ss_cold, 0.040 mV at ff_hot (signoff sim recovery, core extracted); from 1.02-1.26 mV (run B) |
 | FC-7 | supply steps between the phases reach vout times 4 | recovery bench, row supply_step (1 mV) | vbsf filter resistors on an n-well at vdd: 9.97 to 2.97 mV per 100 mV at tt (signoff sim recovery, schematic core); 3.96-4.78 mV with the core extracted (run B); open against the 1 mV aim (signoff/pending) |
 | FC-8 | the start-up figure read only the supply ramps | startup bench: settle_us is the worst of the two ramps and the zero-state start | 2.10 us at tt, 2.56 us at ss_cold (the zero-state start; run B, schematic bias) |
 | FC-9 | small slips | the sink's comment states its 0.65-0.77 V overdrive (benches/sink_block.spice: it leaves saturation at 0.48 V at ss_cold, below the 0.53 V bottom of the linear range); the README states when the next stage samples vout; the testmode header | sink_block at ss_cold and tt (signoff sim, schematic); `make crossings`: the sink's saturation edge lies above the bottom of the bus range at tt (by 0.019 V) and at three crossings (by 0.112 V at ff 2.7 V 85 C): open in signoff/pending (crossings_sink_headroom); lin_range is met at every corner |
