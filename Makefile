@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: all netlists rtl sim test gtyp clean corenet venv layout rules oxide crossings logic flow curves
+.PHONY: all netlists rtl sim test gtyp clean corenet venv layout rules oxide crossings logic flow curves model-records
 all: netlists rtl corenet
 
 netlists: $(NETLISTS)
@@ -201,3 +201,16 @@ CURVES_OUT ?= build/curves
 CURVES_FLAGS ?=
 curves: venv
 	$(PY) tools/datasheet_plots.py build/signoff --out $(CURVES_OUT) $(CURVES_FLAGS)
+
+# The records too long for CI, on the real-number model (tools/model_records.py): the full
+# linearity sweep, a 1000-frame noise record and the polarizer scaling, with the parameters the
+# `model` bench fitted at tt in the newest run folder under build/signoff/ (MODEL_PARAMS=FILE to
+# choose). The noise record runs the model's noise term at MODEL_NOISE_UV (default 485.3, the
+# read-noise row's best recorded estimate; no estimate of the present design exists).
+MODEL_PARAMS ?= $(shell ls -t build/signoff/*/spec/model/tt/model_params.args 2>/dev/null | head -1)
+MODEL_NOISE_UV ?= 485.3
+model-records: rtl venv
+	@test -n "$(MODEL_PARAMS)" || { echo "no model_params.args under build/signoff: run the model bench first"; exit 1; }
+	$(PY) tools/model_records.py lin $(MODEL_PARAMS) build/model_records/lin
+	$(PY) tools/model_records.py noise $(MODEL_PARAMS) build/model_records/noise --noise-uv $(MODEL_NOISE_UV)
+	$(PY) tools/model_records.py pol $(MODEL_PARAMS) build/model_records/pol

@@ -34,21 +34,21 @@
 // Parameters: each has a nominal default below and a plusarg of the same name in lower case that
 // overrides it (+g_d=1.99 ...), which is how the `model` bench passes the values it fits at the
 // corner it runs. The defaults are that bench's fit at tt (tools/model_fit.py, signoff sim of the
-// bench `model` at tt on 2026-12-24: the core extracted, the SC stage, bias and shifters
-// schematic), rounded; the noise term's default is 0 (below).
+// bench `model` at tt on 2026-12-24, 23:18 UTC, err_mv 1.98: the core extracted, the SC stage,
+// bias and shifters schematic), rounded; the noise term's default is 0 (below).
 module fpd_model #(
-    parameter real G_D      = 1.99725,   // difference gain, g_sc_d G_f
-    parameter real G_S      = 0.99902,   // sum gain, g_sc_s G_f
+    parameter real G_D      = 1.99604,   // difference gain, g_sc_d G_f
+    parameter real G_S      = 0.99841,   // sum gain, g_sc_s G_f
     parameter real A3       = -0.00146,  // cubic of the difference, 1/V^2
-    parameter real OFF_D    = 0.12e-3,   // offset of V_d, V
-    parameter real OFF_S    = 0.52e-3,   // offset of V_s, V
+    parameter real OFF_D    = 0.118e-3,  // offset of V_d, V
+    parameter real OFF_S    = 0.086e-3,  // offset of V_s, V
     parameter real NOISE_UV = 0.0,       // rms noise of V_d and V_s per sample, uV: no estimate of
                                          // the present design yet (the noise bench gives no
                                          // figure), so 0 unless given
-    parameter real C1       = 0.072505,  // bus swing per fC of photocharge, V/fC
-    parameter real C2       = -0.000455, // quadratic of the conversion, V/fC^2
-    parameter real D0       = 0.04444,   // swing of a dark pixel, V
-    parameter real V_BR     = 0.91365,   // bus level after the FD reset, V
+    parameter real C1       = 0.072508,  // bus swing per fC of photocharge, V/fC
+    parameter real C2       = -0.000458, // quadratic of the conversion, V/fC^2
+    parameter real D0       = 0.04445,   // swing of a dark pixel, V
+    parameter real V_BR     = 0.91364,   // bus level after the FD reset, V
     parameter int  SEED     = 1,         // seed of the noise term
     parameter int  LINE_RESET = 1        // 1: prst sets the output line to vref (fpd_scnet)
 ) (

@@ -20,8 +20,10 @@ vref, swapping the pixels flips it, equal light gives vref.
 Status: every block exists as transistors and the whole chain runs with its sequencer in the loop
 at every corner. The core (the pixel pair and its two CDS columns) is drawn in Magic Tcl, passes
 the kit's DRC and LVS, and every chain bench simulates it as extracted; the rest of the chain is
-schematic. The real-number model, the logic's own bench and flow, and the datasheet are not built
-yet; read noise and the recovery rows are open (see Open items).
+schematic. A real-number SystemVerilog model (model/fpd_model.sv) takes its parameters from block
+runs that CI makes at typical and meets the transistors within 5 mV; the sequencer has a
+self-checking bench around the model and goes through the kit's stock OpenROAD flow. The
+datasheet is docs/datasheet.md. Read noise and the supply-step row are open (see Open items).
 
 ## Block diagram
 
@@ -117,11 +119,15 @@ Other targets: `make netlists` (leaves to build/netlist/), `make rtl` (the seque
 d_cosim), `make gtyp` (measures g_typ, the column-to-output gain, on the schematic at typical and
 rewrites benches/g_typ.spice; fails outside 1.80-2.00), `make layout` (the core's GDS,
 build/layout/fpd_core.gds, from layout/fpd_core.tcl), `make corenet` (the core's netlist for LVS),
-`make rules` (tools/ihp_rules.py on the core's GDS: LU.b and the wide-metal spacing), `make oxide`
-(each device's largest |VGS|, |VGD|, |VGB| over a chain run at ff_hot; docs/oxide.md),
-`make crossings` (each block's shortest bench at the crossings of the specification's ranges;
-docs/crossings.md) and `make offset` (fpn with 100 mismatch samples at each corner and testmode
-over the same seeds; docs/offset.md). The last three are outside CI.
+`make rules` (tools/ihp_rules.py on the core's GDS: LU.b and the wide-metal spacing), `make logic`
+(the sequencer's bench around the model), `make flow` (the sequencer through the stock ORFS flow,
+and its picture), `make oxide` (each device's largest |VGS|, |VGD|, |VGB| over a chain run at
+ff_hot; docs/oxide.md), `make crossings` (each block's shortest bench at the crossings of the
+specification's ranges; docs/crossings.md), `make offset` (fpn with 100 mismatch samples at each
+corner and testmode over the same seeds; docs/offset.md), `make model-records` (the full
+linearity sweep, a long noise record and the polarizer scaling on the model; docs/model.md) and
+`make curves` (the datasheet's plots from the benches' run folders under build/signoff/). The
+last five are outside CI.
 
 ## Key parameters
 
@@ -191,11 +197,13 @@ its run folder; the whole of run C took 44 minutes (aim: 30; signoff/pending, ci
 | layout/ | fpd_core.tcl (the drawn core, Magic) and png.py (its picture, docs/fpd_core_layout.png) |
 | spice/ | hand-written levels above the leaves: fpd_col, fpd_core, fpd_sc, fpd_top |
 | rtl/ | the sequencer and its one-vector wrapper for ngspice's d_cosim |
+| model/ | fpd_model.sv (the real-number model), tb_rows.sv and tb_pol.sv (the model over a list of frames; the polarizer scaling) |
+| flow/ | run.sh (the sequencer through the kit's stock ORFS flow), its config, constraints and timing script, png.py (docs/fpd_seq_routed.png) |
 | benches/ | one ngspice deck per figure; benches/inc/ the common conditions, the sequencer harness and the row reader; *_block.spice are block benches run by hand while designing |
-| tools/ | measure.py (the benches' arithmetic), gtyp.py, plot_chain.py, ihp_rules.py (LU.b, wide-metal spacing), oxide.py (oxide stress) |
-| tests/ | pytest: measurements, g_typ, the sequencer's Icarus bench, the rules script, the oxide tool |
+| tools/ | measure.py (the benches' arithmetic), gtyp.py, plot_chain.py, ihp_rules.py (LU.b, wide-metal spacing), oxide.py (oxide stress), model_fit.py (the model bench), model_records.py (records on the model), flow_figures.py (the flow's figures), datasheet_plots.py (the datasheet's curves), crossings.py, offset.py |
+| tests/ | pytest: measurements, g_typ, the sequencer's Icarus bench, the rules script, the oxide tool, the model fit and records, the curves; tests/logic/ the logic bench; tests/faults/ the planted faults; tests/cases/ the project's own test inputs |
 | signoff/ | foypd.toml (the chain), core.toml (the drawn core alone), their locked limits, pending (open items) |
-| docs/ | review.md (review table), failures.md (design failures), offset.md (offset by contributor), oxide.md (oxide stress), schematics/, fpd_core_layout.png, chain_tt.png |
+| docs/ | datasheet.md, model.md (the model and its records), review.md (review table), failures.md (design failures), offset.md (offset by contributor), oxide.md (oxide stress), crossings.md, schematics/, datasheet/ (curves), fpd_core_layout.png, fpd_seq_routed.png, chain_tt.png |
 
 ## Open items
 
