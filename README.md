@@ -48,45 +48,53 @@ datasheet is docs/datasheet.md. Read noise and the supply-step row are open (see
 
 Limits are the specification's (signoff/foypd.limits.toml and signoff/core.limits.toml, locked).
 In every chain run the core (the pixel pair and its two CDS columns) is **extracted** from the
-drawn layout (Magic, wiring capacitance); the SC stage, bias and level shifters are schematic.
-Run C is `.ci/run` (that is, `make test`) on a clean clone of commit 8bc0656 with an empty HOME,
-2026-12-24, 44 minutes on 8 cores: 171 unit tests passed, the rules script met (LU.b worst
-4.70 um, no wide-metal spacing violation), `signoff run signoff/core.toml` ended SIGNOFF PASS and
-`signoff run signoff/foypd.toml` SIGNOFF OPEN (all that failed is in signoff/pending). Run B is
-the same two `signoff run`s in the working tree earlier that day, before abstol 1e-10 and
-linearity's 45-minute time-out (docs/failures.md, "Chain with the extracted core").
+drawn layout (Magic, wiring capacitance); the SC stage, bias and level shifters are schematic
+(signoff's table says "on the schematic" for every row of the chain's configuration, whose other
+cells are schematic). Run D is `.ci/run` (that is, `make test`) on a clean clone of commit
+d59e377 with an empty HOME, 2026-12-24/25, 87 minutes on 8 cores: 251 unit tests passed, the
+rules script met (LU.b worst 4.70 um, no wide-metal spacing violation), `signoff run
+signoff/core.toml` ended SIGNOFF PASS, and `signoff run signoff/foypd.toml` SIGNOFF FAIL: fpn
+sample 6 at tt found no operating point, so fpn_offset had 31 of its 32 values (mended in the
+fpn deck, docs/failures.md, "Operating point of fpn sample 6"); every other failing item was on
+the open list. Run E is the clean-clone run of the commit with that mend. Model, logic and flow
+rows come from their own views (model, RTL, routed block), not from a netlist.
 
-| row | limit | worst value | margin | where | status | view | run |
-|---|---|---|---|---|---|---|---|
-| main_typ: chain error at typical | <= 1 % | 0.187 % | 0.813 % | tt | met | core extracted | C |
-| main: chain error, every corner | <= 3 % | 0.553 % | 2.45 % | ss_cold | met | core extracted | C |
-| power per column pair | <= 1 mW | 0.374 mW | 0.626 mW | tt | met | core extracted | C |
-| lin_range at 2.7 V | >= 0.35 V | 0.472 V | 0.122 V | ff_hot at 2.7 V (0.495 tt, 0.500 ss_cold) | met | core extracted | C |
-| rejection (worst of 16) | >= 40 dB | 44.2 dB | 4.2 dB | ss_cold, sample 7 | met | core extracted | C |
-| rejection, stretch | >= 50 dB | 44.2 dB | -5.8 dB | ss_cold, sample 7 | not met (stretch, gates nothing) | core extracted | C |
-| fpn_offset (sigma of 32) | <= 10 mV | 4.03 mV | 5.97 mV | tt | met (100 samples: docs/offset.md) | core extracted | C |
-| settling 2 us after shs | <= 0.2 % | 0.123 % | 0.077 % | ss_cold | met | core extracted | C |
-| core_settling (the core alone) | <= 0.2 % | 0.119 % | 0.081 % | ss_cold | met | extracted | C |
-| read noise at 85 C (estimate) | <= 450 uV | not measured | | | **pending**: best 485.3 uV at tt (attempt 3, schematic, with SC capacitors since reverted); the deck cannot run on the extracted core | | |
-| tm_gain_a | +-2 % | -1.05 % | 0.95 % | ss_cold | met | core extracted | C |
-| tm_gain_b | +-2 % | -1.16 % | 0.84 % | ss_cold | met | core extracted | C |
-| tm_offset_a | +-10 mV | 1.88 mV | 8.12 mV | ss_cold | met | core extracted | C |
-| tm_offset_b | +-10 mV | -2.66 mV | 7.34 mV | ff_hot | met | core extracted | C |
-| tm_both | +-10 mV | 1.39 mV | 8.61 mV | ss_cold | met | core extracted | C |
-| ota_stability (worst state) | >= 60 deg | 84.2 deg | 24.2 deg | ss_cold | met | schematic OTA, core extracted | C |
-| bias_startup (worst of ramps and zero state) | <= 10 us | 2.54 us | 7.46 us | ss_cold | met | schematic | C |
-| overload_recovery (the project's row) | <= 1 mV | 1.26 mV | -0.26 mV | ff_hot (1.02-1.26) | **pending** | core extracted | C |
-| supply_step (the project's row) | <= 1 mV | 4.78 mV | -3.78 mV | ff_hot (3.96-4.78) | **pending** | core extracted | C |
-| core: drc, lvs, pex | 0 errors, match | 0, match (42 devices), 381.3 fF, 6596.9 um^2 | | | met | layout | C |
-| model_match | <= 5 mV | none | | | **pending**: model not built | | |
-| logic_bench, logic_reset | 0 | none | | | **pending**: bench around the model not built | | |
-| flow_setup, flow_hold, flow_clean | >= 0 ns, 0 | none | | | **pending**: flow not built | | |
+| row | limit | typical (tt) | worst | margin | where | status | view | run |
+|---|---|---|---|---|---|---|---|---|
+| main_typ: chain error at typical | <= 1 % | 0.140 % | 0.140 % | 0.860 % | tt | met | core extracted | D |
+| main: chain error, every corner | <= 3 % | 0.140 % | 0.417 % | 2.58 % | ss_cold | met | core extracted | D |
+| power per column pair | <= 1 mW | 0.375 mW | 0.375 mW | 0.625 mW | tt | met | core extracted | D |
+| lin_range at 2.7 V | >= 0.35 V | 0.495 V | 0.472 V | 0.122 V | ff_hot at 2.7 V (0.500 ss_cold) | met | core extracted | D |
+| rejection (worst of 16) | >= 40 dB | | 45.2 dB | 5.2 dB | ss_cold, sample 7 | met | core extracted | D |
+| rejection, stretch | >= 50 dB | | 45.2 dB | -4.8 dB | ss_cold, sample 7 | not met (stretch, gates nothing) | core extracted | D |
+| fpn_offset (sigma of 32) | <= 10 mV | FPN_E | FPN_E | FPN_M | tt | FPN_S | core extracted | E |
+| settling 2 us after shs | <= 0.2 % | | 0.123 % | 0.077 % | ss_cold | met | core extracted | D |
+| core_settling (the core alone) | <= 0.2 % | | 0.120 % | 0.080 % | ss_cold | met | extracted | D |
+| read noise at 85 C (estimate) | <= 450 uV | not measured | | | | **pending**: best 485.3 uV at tt (attempt 3, schematic, with SC capacitors since reverted); the deck cannot run on the extracted core | | |
+| tm_gain_a | +-2 % | -0.11 % | -0.66 % | 1.34 % | ss_cold | met | core extracted | D |
+| tm_gain_b | +-2 % | -0.16 % | -0.69 % | 1.31 % | ss_cold | met | core extracted | D |
+| tm_offset_a | +-10 mV | 0.98 mV | 0.99 mV | 9.01 mV | ss_cold | met | core extracted | D |
+| tm_offset_b | +-10 mV | -1.15 mV | -1.38 mV | 8.62 mV | ff_hot | met | core extracted | D |
+| tm_both | +-10 mV | -0.10 mV | -0.34 mV | 9.66 mV | ff_hot | met | core extracted | D |
+| ota_stability (worst state) | >= 60 deg | 88.6 deg | 87.2 deg | 27.2 deg | ss_cold | met | schematic OTA, core extracted | D |
+| bias_startup (worst of ramps and zero state) | <= 10 us | 2.09 us | 2.54 us | 7.46 us | ss_cold | met | schematic | D |
+| overload_recovery (the project's row) | <= 1 mV | 0.107 mV | 0.15 mV | 0.85 mV | ss_cold | met | core extracted | D |
+| supply_step (the project's row) | <= 1 mV | 4.27 mV | 4.85 mV | -3.85 mV | ff_hot | **pending** | core extracted | D |
+| core: drc, lvs, pex | 0 errors, match | | 0, match (42 devices), 6596.9 um^2 | | | met | layout | D |
+| model_match | <= 5 mV | 1.98 mV | 1.98 mV | 3.02 mV | tt, frame (0, 300) pA | met | model against the chain (core extracted) | D |
+| logic_bench | 0 | 0 | 0 | | Icarus | met | RTL and model | D |
+| logic_reset | 0 | 0 | 0 | | Icarus | met | RTL | D |
+| flow_setup (slow and fast, 5 % derate) | >= 0 ns | | 67.03 ns | 67.03 ns | routed block | met | routed (stock ORFS) | D |
+| flow_hold (slow and fast, 5 % derate) | >= 0 ns | | 0.126 ns | 0.126 ns | routed block | met | routed (stock ORFS) | D |
+| flow_clean (routing and DRC) | 0 | | 0 | | routed block | met | routed (stock ORFS) | D |
 
 Offset over 100 samples at each corner (sigma 4.33, 4.10 and 4.23 mV at tt, ss_cold, ff_hot) and the test-mode yield at tt:
 docs/offset.md. The crossings of the specification's ranges (outside CI): docs/crossings.md.
-Planted faults, both caught in run C: the bias start-up slip (foypd.toml) misses bias_startup
-(20.2 us at ss_cold against 10 in its own run), and the n-tap slip of the core's substrate ties
-(core.toml) fails the kit's LU.b.
+Planted faults, each a patch applied to a copy, all four caught in run D: the bias start-up slip
+(foypd.toml) misses bias_startup (20.2 us at ss_cold against 10); C_B's second unit left off the
+summing node (foypd.toml) misses model_match (252.4 mV against 5); pcf2 ending a tick early
+(foypd.toml) fails logic_bench (26 failed checks); and the n-tap slip of the core's substrate
+ties (core.toml) fails the kit's LU.b.
 
 ![vout over three frames at tt](docs/chain_tt.png)
 
@@ -96,10 +104,11 @@ vref, and V_s follows the sum of both. Row 0 after reset is not read: its holds 
 start from the all-off reset state; row 1 reads within 0.25 mV of the later rows at ss_cold
 (docs/failures.md, "The first row after reset").
 
-Every figure above is from the schematic (xschem leaves netlisted by `make netlists`, with
-estimated wire loads), simulated by `signoff run signoff/foypd.toml` in the run named in its
-row. Noise is an estimate: ngspice has no periodic noise analysis, so the figure is the root sum
-of .noise integrals in the held states plus the sampled kT/C terms, added by hand.
+Every circuit figure above comes from `signoff run` in the run named in its row: the core as
+extracted from its layout, the other leaves as xschem schematics netlisted by `make netlists`, with
+estimated wire loads. Noise is an estimate: ngspice has no periodic noise analysis, so the figure
+is the root sum of .noise integrals in the held states plus the sampled kT/C terms, added by hand.
+The datasheet (docs/datasheet.md) gives each row with its typical and worst values and the curves.
 
 ## Commands
 
@@ -172,22 +181,27 @@ read vout 10 ns before it.
 
 ## Bench times
 
-Run C (8 cores, one thread per ngspice run, runs in parallel): wall time of one ngspice run, from
-its run folder; the whole of run C took 44 minutes (aim: 30; signoff/pending, ci_time).
+Run D (8 cores, one thread per ngspice run, runs in parallel, with the unit tests, the model bench
+and the flow beside them): wall time of one run, from its run folder; the whole of run D took 87
+minutes (aim: 30; signoff/pending, ci_time).
 
 | bench | runs in CI | one run |
 |---|---|---|
-| chain | 3 | 5.0-5.1 min |
-| linearity | 3 (at 2.7 V) | 21.1-21.5 min |
-| rejection | 16 (ss_cold) | 5.6-6.5 min |
-| fpn | 32 (tt) | 2.4-3.3 min |
-| settling | 1 (ss_cold) | 5.8 min |
-| noise | 3 (85 C; stops at once on the extracted core) | 0.1 min |
-| testmode | 3 | 5.3-5.6 min |
-| recovery | 3 | 5.5-5.7 min |
-| stability | 3 | 0.2-0.3 min |
+| chain | 3 | 8.9-9.0 min |
+| linearity | 3 (at 2.7 V) | 41.2-44.2 min |
+| rejection | 16 (ss_cold) | 9.3-10.8 min |
+| fpn | 32 (tt) | 0.6-4.4 min |
+| settling | 1 (ss_cold) | 10.0 min |
+| noise | 3 (85 C; stops at once on the extracted core) | 0.1-0.2 min |
+| testmode | 3 | 11.7-12.1 min |
+| recovery | 3 | 7.6-10.2 min |
+| stability | 3 | 0.3-0.5 min |
 | startup | 3 | 0.1 min |
-| pytest (with one chain run at tt for g_typ) | 1 | 4.1 min in all |
+| model | 1 (tt) | 15.3 min |
+| logic | 1 | under 0.1 min |
+| flow | 1 | 7.8 min |
+| faults (three patched copies) | 3 | 14.7 min in all |
+| pytest (with one chain run at tt for g_typ) | 1 | 9.8 min in all |
 
 ## Repository
 

@@ -224,6 +224,19 @@ order: holds, pixel, SC reset, phi1, phi2, bias.
   8 uV. The device that produces the NaN is not found, and the setting is no cure: in a
   100-sample fpn run at ss_cold on that configuration (make offset) samples 17 and 74 still found
   no operating point (signoff/pending, op_convergence).
+- **Operating point of fpn sample 6.** In the clean-clone CI run of the model bench's landing
+  (run D of the README), fpn sample 6 at tt found no operating point (every node NaN after Newton,
+  gmin and source stepping and the transient fallback), so fpn_offset had 31 of its 32 values and
+  the run failed (all 32 had converged in run C; between the two runs the line reset and the
+  signal-hold preset changed the circuit). In copies of the sample's deck in ngspice: the same sample's plain operating point
+  (without the deck's .ic on the photodiodes) converges; with the .ic, abstol 1e-12, gmin
+  1e-11, rshunt 1e12 or more gmin and source steps all still fail; vntol 10 uV (ngspice's
+  default 1 uV) converges at once, without the fallback. Fix: `.option vntol=1e-5` in
+  benches/fpn.spice only. All 32 of CI's seeds at tt reach their operating point with it, none
+  through the fallback (an operating-point run of each); beside reltol 1e-4, 100 uV on a 1 V
+  node, the looser floor is below what the bench reads: sample 1's full run reads V_d 1.649603 V
+  with it and in run D alike, and sample 6 now reads an offset of -6.58 mV. The
+  cause inside the circuit is still not found (signoff/pending, op_convergence).
 - **Two of 100 fpn samples at tt found no operating point** (samples 20 and 66 of make offset's
   100-sample run, before the abstol setting above): the same failure as the previous item;
   sample 20 converges with abstol 1e-10, sample 66 was not rerun.

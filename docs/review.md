@@ -4,7 +4,7 @@ Each finding of the design review held on the plan ("FOYPD plan: design review")
 of the second review of the plan that held, with the test or run that covers it, its result and
 the run that made it. "CI" means `make test` (the README's test command), which runs the unit
 tests and `signoff run signoff/foypd.toml`; figures name their run (the README's results table names the runs: run A
-the first cut's CI run, schematic; run B and run C (CI) this design with the core extracted).
+the first cut's CI run, schematic; run B, and runs C, D and E (CI), this design with the core extracted).
 
 | id | finding | covered by | result |
 |---|---|---|---|
@@ -47,3 +47,14 @@ every corner, schematic), and the sequencer holds every control off while rst_n 
 The kit's deck flags LU.b only where no grown tie touches an N+ shape at all, and its shielded
 wide-spacing checks miss a gap between two wide lines; tools/ihp_rules.py checks every part of
 each N+ area and measures the gaps between wide lines (its tests draw both cases).
+
+## The model, the sequencer's bench and flow (FOYPD specification, "Model" and "The check")
+
+| item | what guards it | covered by | result |
+|---|---|---|---|
+| model_match | the model standing in for the transistors in a mixed-signal bench | the `model` bench (tools/model_fit.py): parameters fitted from the core's and the SC stage's block runs at tt, the model (Icarus) against the whole chain on transistors over 8 frames spanning the difference's and the common level's ranges; tests/test_model_fit.py (the fits on known answers, a garbled or missing figure, the model in Icarus against its equations) | 1.98 mV at tt (run D, CI; frame (0, 300) pA), met; the fit: g_d 1.99604, a3 -0.00146 1/V^2, off_d 0.118 mV (docs/model.md) |
+| model fault | a circuit slip that moves a figure of the model | tests/faults/scnet_cb_open.patch (C_B's second unit left off the summing node), a [[fault]] of signoff/foypd.toml on model_match | caught: the patched copy reads 252.4 mV (run D, faults check) |
+| logic_bench, logic_reset | the sequencer against the row table, and its state after reset | the `logic` bench (tests/logic/tb_fpd_logic.sv around the model); tests/test_logic.py | 0 failed checks, 0 unknown outputs after reset (run D, CI), met |
+| logic fault | a slip in the sequencer | tests/faults/seq_pcf2_early.patch (pcf2 a tick short), a [[fault]] of signoff/foypd.toml on logic_bench | caught: 26 failed checks (run D, faults check) |
+| flow_setup, flow_hold, flow_clean | the sequencer as a routed block at the slow and fast libraries with a 5 % derate | the `flow` bench (flow/run.sh: the kit's stock ORFS flow, its DRC step and the kit's KLayout DRC, flow/sta.tcl); tests/test_flow_figures.py | setup slack 67.03 ns, hold slack 0.126 ns (worst of slow and fast), 0 violations (run D, CI), met; the routed block has no LVS (signoff/pending, flow_lvs) and one nominal SPEF for both corners (flow_rc_corners) |
+| records on the model | the records too long for CI | `make model-records` (tools/model_records.py, tests/test_model_records.py) | docs/model.md, run R: the model's INL 0.0025 % over 0-300 pA (it has no end of range), its noise term draws 1.012 times what it is given over 1000 frames, the polarizer scaling recovers the scene's sum and difference within 0.015 pA |
