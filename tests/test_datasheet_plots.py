@@ -129,7 +129,7 @@ def stability_run(top, name="tt", ugf=1.1e6):
     return p
 
 
-def settling_run(top, v2_shift=0.0):
+def settling_run(top, v2_shift=0.0, node="v(xcore.xca.xhs.h)"):
     tshs, vf, sw, a, tau = 41.051e-6 + 3.9e-6, 2.0, 0.35, 0.35, 0.3e-6
     t = np.linspace(0, 67.3e-6, 6731)
     v = np.where(t < tshs, vf + a, vf + a * np.exp(-(t - tshs) / tau))
@@ -138,7 +138,7 @@ def settling_run(top, v2_shift=0.0):
     log = f"tshs_us = {tshs * 1e6!r}\nv_2us = {v2!r}\nv_final = {vfin!r}\nswing = {sw!r}\n"
     p = run_dir(top, "core_settling", "ss_cold", vdd=2.7, temp=-20, extracted=True, log=log)
     with open(p / "hold.dat", "w") as fh:
-        fh.write(" time            v(xcore.xca.xhs.h) v(shs)          v(col_a)       \n")
+        fh.write(f" time            {node} v(shs)          v(col_a)       \n")
         for a_, b in zip(t, v):
             fh.write(f" {a_:.8e}  {b:.8e}  {2.7 if a_ > tshs else 0:.8e}  {1.5:.8e} \n")
     return p
@@ -166,7 +166,7 @@ def test_every_curve_from_small_runs(tmp_path, capsys):
     assert dp.main([str(tmp_path), "--out", str(out)]) == 0
     for name in dp.CURVES:
         png = out / f"{name}.png"
-        assert png_size(png) == (640, 400)
+        assert png_size(png) == (576, 360)
         assert png.stat().st_size < dp.MAX_BYTES
     printed = capsys.readouterr().out
     assert printed.count(".png (") == len(dp.CURVES)
@@ -266,3 +266,13 @@ def test_a_truncated_hold_file_fails(tmp_path, capsys):
     (p / "hold.dat").write_text("\n".join(lines[:-3] + [lines[-3][:20]]) + "\n")
     assert only(tmp_path, "hold_settling") == 1
     assert "finite numbers expected" in capsys.readouterr().err
+
+
+def test_the_hold_node_by_the_extracted_cores_name_or_none(tmp_path, capsys):
+    # the extracted core's flat name of the same node is read; a file with neither name fails
+    settling_run(tmp_path / "a", node="v(xcore.xca_xhs_h)")
+    dp.plot_hold_settling([tmp_path / "a"], tmp_path)
+    assert (tmp_path / "hold_settling.png").is_file()
+    settling_run(tmp_path / "b", node="v(xcore.xcb_xhs_h)")
+    with pytest.raises(dp.PlotError, match="no column of the signal hold"):
+        dp.plot_hold_settling([tmp_path / "b"], tmp_path)

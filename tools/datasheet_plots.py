@@ -47,9 +47,12 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-FIGSIZE = (6.4, 4.0)  # inches at 100 dpi: 640 x 400 pixels
-DPI = 100
+FIGSIZE = (6.4, 4.0)  # inches at 90 dpi: 576 x 360 pixels
+DPI = 90
 MAX_BYTES = 60_000
+# A's signal hold as the core_settling deck's wrdata names it: the schematic core's hierarchical
+# name, or the extracted core's flat one (Magic joins the instance path with underscores)
+HOLD_NODES = ("v(xcore.xca.xhs.h)", "v(xcore.xca_xhs_h)")
 LOOP_STATES = ("reset", "reset_s", "diff", "sum")
 RUN_NAME = re.compile(r"^(?P<corner>[A-Za-z][A-Za-z0-9]*(?:_(?!sample_|vdd_|temp_)[A-Za-z0-9]+)*)"
                       r"(?:_sample_(?P<k>[1-9]\d*))?(?P<at>(?:_(?:vdd|temp)_-?[\d.]+)*)$")
@@ -300,7 +303,7 @@ def plot_vd_vs_light(folders, out):
     a1.legend(fontsize=7)
     for ax in (a1, a2):
         ax.grid(alpha=0.3)
-    fig.suptitle(f"V_d and V_s, linearity bench (A swept with B dark, then B with A dark): "
+    fig.suptitle(f"V_d and V_s, linearity bench (A swept with B dark, then B with A dark)\n"
                  f"{', '.join(r.label for r in runs)}; {views(runs)}; dashed: vref", fontsize=8)
     return _save(fig, out, "vd_vs_light.png"), runs
 
@@ -430,8 +433,17 @@ def plot_hold_settling(folders, out):
     run = found["ss_cold"]
     row = limits("core", "core_settling")
     tshs_us, v_2us, v_final, swing = run.need("tshs_us", "v_2us", "v_final", "swing")
-    d = read_columns(run.path / "hold.dat", ("time", "v(xcore.xca.xhs.h)"))
-    t, v = d["time"], d["v(xcore.xca.xhs.h)"]
+    d = None
+    for node in HOLD_NODES:
+        try:
+            d = read_columns(run.path / "hold.dat", ("time", node))
+            break
+        except PlotError as e:
+            if "no column" not in str(e):
+                raise
+    if d is None:
+        raise PlotError(f"{run.path / 'hold.dat'}: no column of the signal hold ({' or '.join(HOLD_NODES)})")
+    t, v = d["time"], d[node]
     tshs = tshs_us * 1e-6
     if not t[0] <= tshs + 22e-6 <= t[-1]:
         raise PlotError(f"{run.path / 'hold.dat'}: does not span shs to 22 us after it")

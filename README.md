@@ -56,41 +56,44 @@ rules script met (LU.b worst 4.70 um, no wide-metal spacing violation), `signoff
 signoff/core.toml` ended SIGNOFF PASS, and `signoff run signoff/foypd.toml` SIGNOFF FAIL: fpn
 sample 6 at tt found no operating point, so fpn_offset had 31 of its 32 values (mended in the
 fpn deck, docs/failures.md, "Operating point of fpn sample 6"); every other failing item was on
-the open list. Run E is the clean-clone run of the commit with that mend. Model, logic and flow
+the open list. Run E is `.ci/run` on a clean clone of commit af91cca, with that mend, 2026-12-25,
+80 minutes: 251 unit tests passed, the rules script met, `signoff run signoff/core.toml` SIGNOFF
+PASS and `signoff run signoff/foypd.toml` SIGNOFF OPEN (all that failed is in signoff/pending),
+the four planted faults caught; every row measured in both runs reads the same in both. Model, logic and flow
 rows come from their own views (model, RTL, routed block), not from a netlist.
 
 | row | limit | typical (tt) | worst | margin | where | status | view | run |
 |---|---|---|---|---|---|---|---|---|
-| main_typ: chain error at typical | <= 1 % | 0.140 % | 0.140 % | 0.860 % | tt | met | core extracted | D |
-| main: chain error, every corner | <= 3 % | 0.140 % | 0.417 % | 2.58 % | ss_cold | met | core extracted | D |
-| power per column pair | <= 1 mW | 0.375 mW | 0.375 mW | 0.625 mW | tt | met | core extracted | D |
-| lin_range at 2.7 V | >= 0.35 V | 0.495 V | 0.472 V | 0.122 V | ff_hot at 2.7 V (0.500 ss_cold) | met | core extracted | D |
-| rejection (worst of 16) | >= 40 dB | | 45.2 dB | 5.2 dB | ss_cold, sample 7 | met | core extracted | D |
-| rejection, stretch | >= 50 dB | | 45.2 dB | -4.8 dB | ss_cold, sample 7 | not met (stretch, gates nothing) | core extracted | D |
-| fpn_offset (sigma of 32) | <= 10 mV | FPN_E | FPN_E | FPN_M | tt | FPN_S | core extracted | E |
-| settling 2 us after shs | <= 0.2 % | | 0.123 % | 0.077 % | ss_cold | met | core extracted | D |
-| core_settling (the core alone) | <= 0.2 % | | 0.120 % | 0.080 % | ss_cold | met | extracted | D |
+| main_typ: chain error at typical | <= 1 % | 0.140 % | 0.140 % | 0.860 % | tt | met | core extracted | D, E |
+| main: chain error, every corner | <= 3 % | 0.140 % | 0.417 % | 2.58 % | ss_cold | met | core extracted | D, E |
+| power per column pair | <= 1 mW | 0.375 mW | 0.375 mW | 0.625 mW | tt | met | core extracted | D, E |
+| lin_range at 2.7 V | >= 0.35 V | 0.495 V | 0.472 V | 0.122 V | ff_hot at 2.7 V (0.500 ss_cold) | met | core extracted | D, E |
+| rejection (worst of 16) | >= 40 dB | | 45.2 dB | 5.2 dB | ss_cold, sample 7 | met | core extracted | D, E |
+| rejection, stretch | >= 50 dB | | 45.2 dB | -4.8 dB | ss_cold, sample 7 | not met (stretch, gates nothing) | core extracted | D, E |
+| fpn_offset (sigma of 32) | <= 10 mV | 4.13 mV | 4.13 mV | 5.87 mV | tt | met | core extracted | E |
+| settling 2 us after shs | <= 0.2 % | | 0.123 % | 0.077 % | ss_cold | met | core extracted | D, E |
+| core_settling (the core alone) | <= 0.2 % | | 0.120 % | 0.080 % | ss_cold | met | extracted | D, E |
 | read noise at 85 C (estimate) | <= 450 uV | not measured | | | | **pending**: best 485.3 uV at tt (attempt 3, schematic, with SC capacitors since reverted); the deck cannot run on the extracted core | | |
-| tm_gain_a | +-2 % | -0.11 % | -0.66 % | 1.34 % | ss_cold | met | core extracted | D |
-| tm_gain_b | +-2 % | -0.16 % | -0.69 % | 1.31 % | ss_cold | met | core extracted | D |
-| tm_offset_a | +-10 mV | 0.98 mV | 0.99 mV | 9.01 mV | ss_cold | met | core extracted | D |
-| tm_offset_b | +-10 mV | -1.15 mV | -1.38 mV | 8.62 mV | ff_hot | met | core extracted | D |
-| tm_both | +-10 mV | -0.10 mV | -0.34 mV | 9.66 mV | ff_hot | met | core extracted | D |
-| ota_stability (worst state) | >= 60 deg | 88.6 deg | 87.2 deg | 27.2 deg | ss_cold | met | schematic OTA, core extracted | D |
-| bias_startup (worst of ramps and zero state) | <= 10 us | 2.09 us | 2.54 us | 7.46 us | ss_cold | met | schematic | D |
-| overload_recovery (the project's row) | <= 1 mV | 0.107 mV | 0.15 mV | 0.85 mV | ss_cold | met | core extracted | D |
-| supply_step (the project's row) | <= 1 mV | 4.27 mV | 4.85 mV | -3.85 mV | ff_hot | **pending** | core extracted | D |
-| core: drc, lvs, pex | 0 errors, match | | 0, match (42 devices), 6596.9 um^2 | | | met | layout | D |
-| model_match | <= 5 mV | 1.98 mV | 1.98 mV | 3.02 mV | tt, frame (0, 300) pA | met | model against the chain (core extracted) | D |
-| logic_bench | 0 | 0 | 0 | | Icarus | met | RTL and model | D |
-| logic_reset | 0 | 0 | 0 | | Icarus | met | RTL | D |
-| flow_setup (slow and fast, 5 % derate) | >= 0 ns | | 67.03 ns | 67.03 ns | routed block | met | routed (stock ORFS) | D |
-| flow_hold (slow and fast, 5 % derate) | >= 0 ns | | 0.126 ns | 0.126 ns | routed block | met | routed (stock ORFS) | D |
-| flow_clean (routing and DRC) | 0 | | 0 | | routed block | met | routed (stock ORFS) | D |
+| tm_gain_a | +-2 % | -0.11 % | -0.66 % | 1.34 % | ss_cold | met | core extracted | D, E |
+| tm_gain_b | +-2 % | -0.16 % | -0.69 % | 1.31 % | ss_cold | met | core extracted | D, E |
+| tm_offset_a | +-10 mV | 0.98 mV | 0.99 mV | 9.01 mV | ss_cold | met | core extracted | D, E |
+| tm_offset_b | +-10 mV | -1.15 mV | -1.38 mV | 8.62 mV | ff_hot | met | core extracted | D, E |
+| tm_both | +-10 mV | -0.10 mV | -0.34 mV | 9.66 mV | ff_hot | met | core extracted | D, E |
+| ota_stability (worst state) | >= 60 deg | 88.6 deg | 87.2 deg | 27.2 deg | ss_cold | met | schematic OTA, core extracted | D, E |
+| bias_startup (worst of ramps and zero state) | <= 10 us | 2.09 us | 2.54 us | 7.46 us | ss_cold | met | schematic | D, E |
+| overload_recovery (the project's row) | <= 1 mV | 0.107 mV | 0.15 mV | 0.85 mV | ss_cold | met | core extracted | D, E |
+| supply_step (the project's row) | <= 1 mV | 4.27 mV | 4.85 mV | -3.85 mV | ff_hot | **pending** | core extracted | D, E |
+| core: drc, lvs, pex | 0 errors, match | | 0, match (42 devices), 6596.9 um^2 | | | met | layout | D, E |
+| model_match | <= 5 mV | 1.98 mV | 1.98 mV | 3.02 mV | tt, frame (0, 300) pA | met | model against the chain (core extracted) | D, E |
+| logic_bench | 0 | 0 | 0 | | Icarus | met | RTL and model | D, E |
+| logic_reset | 0 | 0 | 0 | | Icarus | met | RTL | D, E |
+| flow_setup (slow and fast, 5 % derate) | >= 0 ns | | 67.03 ns | 67.03 ns | routed block | met | routed (stock ORFS) | D, E |
+| flow_hold (slow and fast, 5 % derate) | >= 0 ns | | 0.126 ns | 0.126 ns | routed block | met | routed (stock ORFS) | D, E |
+| flow_clean (routing and DRC) | 0 | | 0 | | routed block | met | routed (stock ORFS) | D, E |
 
 Offset over 100 samples at each corner (sigma 4.33, 4.10 and 4.23 mV at tt, ss_cold, ff_hot) and the test-mode yield at tt:
 docs/offset.md. The crossings of the specification's ranges (outside CI): docs/crossings.md.
-Planted faults, each a patch applied to a copy, all four caught in run D: the bias start-up slip
+Planted faults, each a patch applied to a copy, all four caught in runs D and E: the bias start-up slip
 (foypd.toml) misses bias_startup (20.2 us at ss_cold against 10); C_B's second unit left off the
 summing node (foypd.toml) misses model_match (252.4 mV against 5); pcf2 ending a tick early
 (foypd.toml) fails logic_bench (26 failed checks); and the n-tap slip of the core's substrate
@@ -152,7 +155,8 @@ last five are outside CI.
 | hold capacitors | 1 pF (two 0.5 pF MIM units each) | |
 | SC capacitors | C_A = C_B = 3 pF, C_f1 = C_f2 = 1.5 pF | 1.5 pF MIM units; 3 pF MIM load at the OTA output |
 | OTA | 40 uA, 89.0 dB DC gain, gm 145 uA/V (tt) | sc_block bench, schematic (signoff sim, 6 pF SC capacitors) |
-| power | 0.374 mW at tt (0.234 at ss_cold, 0.553 at ff_hot) | chain bench, run B (core extracted) |
+| power | 0.375 mW at tt | chain bench, run D (core extracted) |
+| real-number model | model/fpd_model.sv: V_d within 1.98 mV of the transistors at tt | model bench, run D (docs/model.md) |
 
 ## Signal interface (fpd_top)
 
@@ -223,19 +227,21 @@ minutes (aim: 30; signoff/pending, ci_time).
 
 `signoff/pending` lists every open item with its reason; CI prints it. In short: read noise
 (three recorded attempts in docs/failures.md, best 485 uV at tt against 450; its deck cannot name
-the extracted core's devices, so it is not measured in CI); the recovery rows (overload and
-supply step, the project's own rows) over their 1 mV; the real-number model, the logic's bench
-around it and its flow, and their two planted faults; the misses found at the crossings
-(docs/crossings.md: the sink's headroom at fast and hot, the OTA's output range at ff 2.7 V
-85 C, two benches); the offset study's corners not yet run to 100 samples (docs/offset.md); what
-remains of DR-11 (docs/oxide.md); and CI's 30-minute aim. The review table is docs/review.md.
+the extracted core's devices, so it is not measured in CI), and with it the model's noise term
+and the datasheet's noise breakdown; the supply-step row (the project's own) over its 1 mV; the
+misses found at the crossings (docs/crossings.md: the sink's headroom at fast and hot, the OTA's
+output range at ff 2.7 V 85 C, two benches); the offset study's test-mode yield at ss_cold and
+ff_hot (docs/offset.md); mismatch samples without an operating point; what remains of DR-11
+(docs/oxide.md); the routed sequencer's LVS, RC corners and density (the stock flow as
+installed); and CI's 30-minute aim. The review table is docs/review.md.
 
 Simulation aids, stated once: every bench runs with `rshunt = 1e13` (10 Tohm from each node to
 ground) and the chain benches add bench-only 10 Gohm paths from the SC stage's high-impedance
 nodes to vref (benches/inc/env.spice), without which ngspice finds no operating point in the
 all-off reset state; the settling bench raises rshunt to 1e14 so that the shunt does not drain
 the floating diffusion over its 20 us window. The chain's configuration also sets abstol to 1e-10 A and gives ngspice's
-operating-point fallback 200 us (signoff/foypd.toml, with the reasons).
+operating-point fallback 200 us (signoff/foypd.toml, with the reasons); the fpn deck sets vntol to
+10 uV (benches/fpn.spice).
 
 ## References
 
