@@ -109,9 +109,7 @@ def run_model(tmp_path, frames, params, frames_text=None):
     f.write_text(frames_text if frames_text is not None else
                  "".join(f"{a:.6e} {b:.6e}\n" for a, b in frames))
     vvp = tmp_path / "m.vvp"
-    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(vvp),
-                    str(ROOT / "model/tb_rows.sv"),
-                    str(ROOT / "model/fpd_model.sv"), str(ROOT / "rtl/fpd_seq.sv")], check=True)
+    mf.compile_tb("tb_rows.sv", vvp)
     r = subprocess.run(["vvp", "-n", str(vvp), f"+frames={f}", "+vref=1.65"]
                        + [f"+{k}={v}" for k, v in params.items()],
                        capture_output=True, text=True)
@@ -189,9 +187,7 @@ def test_polarizer_scaling_ideal_and_nonideal(tmp_path):
     f = tmp_path / "frames.txt"
     f.write_text("250e-12 100e-12\n100e-12 250e-12\n")
     vvp = tmp_path / "p.vvp"
-    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(vvp),
-                    str(ROOT / "model/tb_pol.sv"),
-                    str(ROOT / "model/fpd_model.sv"), str(ROOT / "rtl/fpd_seq.sv")], check=True)
+    mf.compile_tb("tb_pol.sv", vvp)
     base = ["vvp", "-n", str(vvp), f"+frames={f}", "+a3=0", "+c2=0", "+d0=0", "+c1=0.07"]
     r = subprocess.run(base + ["+c1p=1", "+c2p=0", "+s2=1", "+d2=1"], capture_output=True,
                        text=True)
@@ -220,9 +216,7 @@ def test_polarizer_scaling_fails_on_singular_analyzer(tmp_path):
     f = tmp_path / "frames.txt"
     f.write_text("250e-12 100e-12\n")
     vvp = tmp_path / "p.vvp"
-    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(vvp),
-                    str(ROOT / "model/tb_pol.sv"),
-                    str(ROOT / "model/fpd_model.sv"), str(ROOT / "rtl/fpd_seq.sv")], check=True)
+    mf.compile_tb("tb_pol.sv", vvp)
     r = subprocess.run(["vvp", "-n", str(vvp), f"+frames={f}", "+c1p=0.5", "+c2p=0.5"],
                        capture_output=True, text=True)
     assert r.returncode != 0 and "pol_ps_err_pa" not in r.stdout

@@ -398,15 +398,21 @@ def finish(p, log, name, run_dir):
     return parse_figures(text)
 
 
+def compile_tb(tb, vvp):
+    """Icarus: model/TB (tb_rows.sv or tb_pol.sv) with the model and the sequencer, into vvp."""
+    r = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(vvp),
+                        str(ROOT / "model" / tb), str(ROOT / "model/fpd_model.sv"),
+                        str(ROOT / "rtl/fpd_seq.sv")], capture_output=True, text=True)
+    if r.returncode != 0:
+        raise FitError(f"iverilog {tb} failed: {r.stderr[-400:]}")
+
+
 def run_model(params, frames, vref, run_dir):
     """Icarus: the sequencer and the model over frames; returns its figures."""
     f = run_dir / "model_frames.txt"
     f.write_text("".join(f"{a * 1e-12:.6e} {b * 1e-12:.6e}\n" for a, b in frames))
     vvp = run_dir / "model.vvp"
-    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(vvp),
-                    str(ROOT / "model/tb_rows.sv"),
-                    str(ROOT / "model/fpd_model.sv"), str(ROOT / "rtl/fpd_seq.sv")],
-                   check=True, cwd=run_dir)
+    compile_tb("tb_rows.sv", vvp)
     args = [f"+frames={f}", f"+vref={vref:.9g}"] + [f"+{k}={v:.9g}" for k, v in params.items()]
     r = subprocess.run(["vvp", "-n", str(vvp)] + args, cwd=run_dir, capture_output=True,
                        text=True)

@@ -31,6 +31,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import model_fit  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PARAMS = ("g_d", "g_s", "a3", "off_d", "off_s", "c1", "c2", "d0", "v_br")
@@ -83,12 +84,10 @@ def run(tb, params, frames, out, extra):
     ff = out / "frames.txt"
     ff.write_text("".join(f"{a * 1e-12:.6e} {b * 1e-12:.6e}\n" for a, b in frames))
     vvp = out / "model.vvp"
-    b = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(vvp),
-                        str(ROOT / "model" / tb),
-                        str(ROOT / "model/fpd_model.sv"), str(ROOT / "rtl/fpd_seq.sv")],
-                       capture_output=True, text=True)
-    if b.returncode != 0:
-        raise RecordError(f"iverilog failed: {b.stderr[-400:]}")
+    try:
+        model_fit.compile_tb(tb, vvp)
+    except model_fit.FitError as e:
+        raise RecordError(str(e))
     args = [f"+frames={ff}"] + [f"+{k}={v:.9g}" for k, v in {**params, **extra}.items()]
     r = subprocess.run(["vvp", "-n", str(vvp)] + args, capture_output=True, text=True)
     (out / "model.log").write_text(r.stdout + r.stderr)

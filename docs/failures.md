@@ -287,3 +287,20 @@ order: holds, pixel, SC reset, phi1, phi2, bias.
   (flow.density_markers, each such rule named in DENSITY_RULES and its description required to say
   density or coverage); every other marker is a violation. The chip-level density check stays
   open (signoff/pending, flow_density).
+
+## Model bench and datasheet curves
+
+- **The model bench found no Python in the faults check's copy.** Its command first ran
+  build/venv/bin/python (for numpy); signoff's faults check builds a patched copy of the project
+  with the fault's own build step, which makes no venv, so the planted circuit fault's run exited
+  127 and caught nothing. Fix: the bench runs the machine's python3, .ci/run installs
+  python3-numpy and fails without numpy, and the fault's build is `make all layout` (netlists,
+  the sequencer for d_cosim, the core's layout and its netlist, all of which the bench reads).
+  The patched copy then reads model_match 252.4 mV (run E).
+- **The hold-settling curve found no hold node in run E's core_settling data.** The deck's
+  wrdata names A's signal hold by the schematic core's hierarchical name; with the core
+  extracted, ngspice writes it under Magic's flat name (v(xcore.xca_xhs_h)). Fix:
+  tools/datasheet_plots.py reads either name and fails when neither is there (its test has
+  both cases).
+- **Two curves came out over the 60 kB bound of a small PNG** (the INL and the loop gain, 66 kB
+  at 100 dpi). Fix: every curve at 90 dpi (576 x 360 pixels); the largest is now 57 kB.
