@@ -45,8 +45,18 @@
 .param tgs = {tck*ceil(tgate/tck) + 20n}
 .param tge = {tgs + ngate*tck}
 
-* clock: a free-running pulse, held low inside [tgs, tge)
-vck0 ck0 vss PULSE(0 {vddd} 50n 2n 2n 48n {tck})
+* clock: the timing generator's 10 MHz oscillator (XSPICE d_osc, its control pinned at vddd, a
+* fixed 10 MHz over the whole control range) through a dac_bridge with 2 ns edges, rising from
+* 50 ns + k 100 ns and falling from 100 ns + k 100 ns, the same 50 % crossings as a PULSE source
+* with those edges; then held low inside [tgs, tge). A PULSE source sets four breakpoints a period,
+* each of which restarts ngspice's step from a tenth of the edge: about 20 time points a tick
+* where nothing else moves, against 10 with the bridge's own edge points, which cuts the
+* chain benches' time points by about a third (docs/failures.md, "CI time").
+aosc vddd dck0 seq_osc
+.model seq_osc d_osc(cntl_array=[0 10] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=0
++ rise_delay=1p fall_delay=1p)
+ackd [dck0] [ck0] seq_ckdac
+.model seq_ckdac dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=2n t_fall=2n
 bck1 ck1 vss V = (time >= tgs && time < tge) ? 0 : v(ck0, vss)
 rck ck1 clk 50
 

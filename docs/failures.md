@@ -304,3 +304,21 @@ order: holds, pixel, SC reset, phi1, phi2, bias.
   both cases).
 - **Two curves came out over the 60 kB bound of a small PNG** (the INL and the loop gain, 66 kB
   at 100 dpi). Fix: every curve at 90 dpi (576 x 360 pixels); the largest is now 57 kB.
+
+## CI time
+
+- **Two thirds of a chain bench's time points fell in ticks where nothing moved.** ngspice's
+  statistics for fpn (tt, 36 us, `rusage all`): 15 593 time points, about 20 in each idle tick
+  of 100 ns. The bench clock was a PULSE source with 2 ns edges: each of its four corners a
+  period is a breakpoint, after which ngspice restarts its step at a tenth of the edge and
+  doubles it back to the 20 ns maximum. A larger maximum step changed nothing (the edges set the
+  step), and reltol 1e-3 would have cut another 40 % but moved the bus swings by 56 uV. A
+  d_osc clock fed straight into d_cosim failed: the co-simulated sequencer cannot go back in
+  time, and ngspice rejected analog steps that ended on the oscillator's events ("time reversal
+  in Icarus Shim VPI", then a time step too small). Fix: the same oscillator through a
+  dac_bridge with 2 ns edges into the unchanged 50 ohm and adc_bridge (benches/inc/seq_drive.spice),
+  whose 50 % crossings match the PULSE source's to the picosecond over 415 us: 10 518 time
+  points for fpn (10 in an idle tick). Figures moved by ngspice's step sequence only: fpn V_d
+  by 2 uV, chain at tt 0.140 to 0.144 %, settling at ss_cold 0.1231 to 0.1233 %, testmode at tt
+  unchanged (signoff sim, core extracted). The CI of 30 minutes stays open (signoff/pending,
+  ci_time): the linearity runs alone take about 30 minutes on a loaded machine.
