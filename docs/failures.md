@@ -321,4 +321,5 @@ order: holds, pixel, SC reset, phi1, phi2, bias.
   points for fpn (10 in an idle tick). Figures moved by ngspice's step sequence only: fpn V_d
   by 2 uV, chain at tt 0.140 to 0.144 %, settling at ss_cold 0.1231 to 0.1233 %, testmode at tt
   unchanged (signoff sim, core extracted). The CI of 30 minutes stays open (signoff/pending,
-  ci_time): the linearity runs alone take about 30 minutes on a loaded machine.
+  ci_time): by the ratio of time points, the linearity runs alone still take about 27 minutes
+  on a loaded machine (an estimate from run E's 40 minutes).
