@@ -2,18 +2,23 @@ fpd_bias block bench: each bias output loaded by the devices it biases in FOYPD
 * Figures (schematic, the corner signoff supplies):
 *   iref_ua     current of the reference branch (M_n1 of fpd_bias)
 *   i_vbsnk_ua  drain current of one column sink (NMOS 2u/8u on vbsnk, drain at 0.5 V); aim 6 uA
-*   i_vbsf_ua   drain current of one follower load (PMOS 8u/2u on vbsf, drain at 1.6 V); aim 10 uA
-*   i_vbn_ua    drain current of an OTA NMOS sink (2u/2u on vbn) under its cascode (2u/2u on vbnc); aim 5 uA
-*   i_vbp_ua    drain current of an OTA PMOS source (4u/2u on vbp) over its cascode (4u/2u on vbpc); aim 5 uA
-*   marg_n_v    drain-source voltage of that NMOS sink minus its saturation voltage (vdss); aim 0.15-0.3 V
-*   marg_p_v    the same for the PMOS source
+*   i_vbsf_ua   drain current of one follower load (fpd_hold's M_ld, PMOS 16u/4u on vbsf, drain at 1.6 V); aim 10 uA
+*   i_vbn_ua    drain current of the OTA's tail (NMOS 8u/2u on vbn, four 2u/2u units); aim 20 uA
+*   i_vbp_ua    drain current of one of the OTA's PMOS sources (16u/2u on vbp); aim 20 uA (its input
+*               device's 10 uA and the folded branch's 10 uA)
+*   marg_n_v    the OTA's NMOS mirror under its cascodes (M_ns1, M_ns2, 8u/4u, their drains set by
+*               vbnc through M_nc1, M_nc2): the smaller drain-source voltage minus saturation
+*               voltage (vdss); aim 0.15-0.3 V
+*   marg_p_v    the same for the OTA's PMOS sources M_ps1, M_ps2 (drains set by vbpc through M_pc1,
+*               M_pc2)
 *   v_vbn ... v_vbpc  the six output voltages (V); startup_na  start-up branch current (nA)
 *   idd_ua      supply current of fpd_bias alone (its own vdd source), consumers excluded
 *   fc_khz      -3 dB corner of the vbsf filter (AC current into the filter input, v(vbsf)/v(sf0))
 *   vbsf_nv_1k, vbsf_nv_100k  noise density of vbsf against vdd at 1 and 100 kHz (nV/rtHz)
 *   vbsf_cds_uv the vbsf noise that two samples 2.1 us apart differ by (uV rms), 1 Hz-10 MHz
-* Loads: the two column sinks and four follower loads of a column pair; one OTA sink and source
-* pair with their cascodes stands for the OTA's (their gates add capacitance only).
+* Loads: the two column sinks and four follower loads of a column pair, and an fpd_ota itself as
+* a unity-gain buffer at vref = vdd/2 (the SC stage's output at rest), so that the two cascode
+* lines are judged on the devices they bias, at their own operating point.
 * vdd reaches the block through 1 ohm; the consumers have their own vdd source so that idd_ua
 * is the block's own current.
 .param vddb={vdd}
@@ -30,20 +35,13 @@ xl2 bus vbsnk 0 0 sg13_hv_nmos w=2u l=8u
 * follower loads (fpd_hold's load PMOS), drains at a follower output of 1.6 V
 vfo fo 0 1.6
 vm2 d2 fo 0
-xl3 d2 vbsf vddl vddl sg13_hv_pmos w=8u l=2u
-xl4 fo vbsf vddl vddl sg13_hv_pmos w=8u l=2u
-xl5 fo vbsf vddl vddl sg13_hv_pmos w=8u l=2u
-xl6 fo vbsf vddl vddl sg13_hv_pmos w=8u l=2u
-* OTA NMOS sink with its cascode, drain at 1.0 V
-vno no 0 1.0
-vm3 no d3 0
-xl7 d3 vbnc ns 0 sg13_hv_nmos w=2u l=2u
-xl8 ns vbn 0 0 sg13_hv_nmos w=2u l=2u
-* OTA PMOS source with its cascode, drain at vdd/2
-vpo po 0 {vddb/2}
-vm4 d4 po 0
-xl9 d4 vbpc ps vddl sg13_hv_pmos w=4u l=2u
-xl10 ps vbp vddl vddl sg13_hv_pmos w=4u l=2u
+xl3 d2 vbsf vddl vddl sg13_hv_pmos w=16u l=4u
+xl4 fo vbsf vddl vddl sg13_hv_pmos w=16u l=4u
+xl5 fo vbsf vddl vddl sg13_hv_pmos w=16u l=4u
+xl6 fo vbsf vddl vddl sg13_hv_pmos w=16u l=4u
+* the OTA (fpd_ota, schematic) as a unity-gain buffer at vref, with its 3 pF output capacitor
+vref rf 0 {vddb/2}
+xo rf oo oo vbn vbnc vbp vbpc vddl 0 fpd_ota
 * bench probe, AC only (dc 0): a current into the filter input for its corner, also the noise run's
 * input reference (the output noise does not depend on it)
 iac 0 xb.sf0 dc 0 ac 1
@@ -54,11 +52,26 @@ op
 let iref = @n.xb.xm_n1.nsg13_hv_nmos[ids]
 let i1 = i(vm1)
 let i2 = i(vm2)
-let i3 = i(vm3)
-let i4 = i(vm4)
+let i3 = @n.xo.xm_tail.nsg13_hv_nmos[ids]
+let i4 = abs(@n.xo.xm_ps1.nsg13_hv_pmos[ids])
 let idd = -i(vsup)
-let mn = v(ns) - @n.xl8.nsg13_hv_nmos[vdss]
-let mp = v(vddl) - v(ps) - @n.xl10.nsg13_hv_pmos[vdss]
+let mn1 = v(xo.s1) - @n.xo.xm_ns1.nsg13_hv_nmos[vdss]
+let mn2 = v(xo.s2) - @n.xo.xm_ns2.nsg13_hv_nmos[vdss]
+let mp1 = v(vddl) - v(xo.f1) - abs(@n.xo.xm_ps1.nsg13_hv_pmos[vdss])
+let mp2 = v(vddl) - v(xo.f2) - abs(@n.xo.xm_ps2.nsg13_hv_pmos[vdss])
+let mn = mn1
+if mn2 < mn1
+  let mn = mn2
+end
+let mp = mp1
+if mp2 < mp1
+  let mp = mp2
+end
+let vo_err = v(oo) - v(rf)
+if abs(vo_err) > 10e-3
+  echo "the OTA buffer is off vref by $&vo_err V: no operating point to judge its devices at"
+  quit 1
+end
 let isu = abs(@n.xb.xm_st.nsg13_hv_nmos[ids]) + abs(@n.xb.xm_u8.nsg13_hv_pmos[ids])
 let vy = v(xb.y)
 * the operating point must be the running one with the start-up released (a failed .op would

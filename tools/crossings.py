@@ -52,9 +52,9 @@ ARCH = "FOYPD architecture, section 4"
 ROWS = [
     # name, figure, min, max, unit, about (with where the limit comes from)
     ("x_bias_marg_n", "bias_block.marg_n_v", 0.15, 0.3, "V",
-     "OTA NMOS sink's drain-source margin over its saturation voltage (bias_block header: aim 0.15-0.3 V)"),
+     "OTA NMOS mirror's drain-source margin under its vbnc cascodes, over its saturation voltage (bias_block header: aim 0.15-0.3 V)"),
     ("x_bias_marg_p", "bias_block.marg_p_v", 0.15, 0.3, "V",
-     "OTA PMOS source's margin over its saturation voltage (bias_block header: aim 0.15-0.3 V)"),
+     "OTA PMOS sources' margin under their vbpc cascodes, over their saturation voltage (bias_block header: aim 0.15-0.3 V)"),
     ("x_startup_share", "startup.startup_pct", None, 1, "%",
      "start-up branch current once started, % of the reference (FOYPD bench descriptions: under 1 %)"),
     ("x_ls_pon", "ls_block.pon_v", None, 0.27, "V",

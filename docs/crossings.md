@@ -71,8 +71,8 @@ and not counted.
 | power | <= 1 | mW | schematic, fpd_core extracted | 0.3745 | 0.2341 (row at tt only) | 0.4003 (row at tt only) | 0.4305 (row at tt only) | 0.3199 (row at tt only) | 0.4032 (row at tt only) |
 | ota_stability | >= 60 | deg | schematic | 85.99 | 84.24 | 82.98 | 87.04 | 83.33 | 86.56 |
 | bias_startup | <= 10 | us | schematic | 2.105 | 2.564 | 0.604 | 3.051 | (no value) | 1.999 |
-| x_bias_marg_n | 0.15 to 0.3 | V | schematic | 0.02573 (missed) | 0.02056 (missed) | 0.03716 (missed) | 0.02247 (missed) | 0.02807 (missed) | 0.02411 (missed) |
-| x_bias_marg_p | 0.15 to 0.3 | V | schematic | -0.01439 (missed) | -0.01926 (missed) | -0.01829 (missed) | -0.007498 (missed) | -0.01719 (missed) | -0.01489 (missed) |
+| x_bias_marg_n | 0.15 to 0.3 | V | schematic | 0.1877 * | 0.1455 (missed) * | 0.2446 * | 0.1689 * | 0.1750 * | 0.2066 * |
+| x_bias_marg_p | 0.15 to 0.3 | V | schematic | 0.1990 * | 0.1523 * | 0.2485 * | 0.1897 * | 0.1803 * | 0.2209 * |
 | x_startup_share | <= 1 | % | schematic | 0.3462 | 0.1975 | 0.118 | 0.5919 | (no value) | 0.4558 |
 | x_ls_pon | <= 0.27 | V | schematic | 8.388e-10 | 2.063e-12 | 5.231e-08 | 6.653e-09 | 2.063e-12 | 8.045e-08 |
 | x_ls_pon_peak | <= 0.36 | V | schematic | 0.1766 | 0.1579 | 0.1986 | 0.2001 | 0.1879 | 0.1673 |
@@ -110,12 +110,18 @@ has a 0.05 us maximum step (`make crossings` was not run again; the 1.36 us abov
 figure).
 
 **x_bias_marg_n and x_bias_marg_p: missed at every corner, tt too (0.02-0.04 V and -0.02-0.00 V
-against the deck's aim of 0.15-0.3 V).** Not a crossing effect: the bias block bench loads vbn and
+against the deck's aim of 0.15-0.3 V).** Not a crossing effect: the bias block bench loaded vbn and
 vbnc with a 2/2 um NMOS sink under a 2/2 um cascode and vbp and vbpc with a 4/2 um source under a
 4/2 um cascode, the first cut's OTA. The OTA as drawn has an 8/2 um tail on vbn alone, 16/1 um
-NMOS cascodes on vbnc over its own 8/4 um mirror, and 16/2 um sources under 32/1 um cascodes; its
-margins show in sc_block's output range instead, which holds except at the ff 2.7 V crossing below.
-Fix (not yet made): the bias block bench's loads and its margin aim brought to the OTA's devices.
+NMOS cascodes on vbnc over its own 8/4 um mirror, and 16/2 um sources under 32/1 um cascodes.
+Fix, made after this run: the bench's OTA load is an fpd_ota itself, a unity-gain buffer at
+vdd/2, and its margins are those of M_ns1/M_ns2 and M_ps1/M_ps2 (the smaller of each pair); its
+follower loads are fpd_hold's 16/4 um M_ld (they were 8/2 um). The cells marked * are from
+`signoff sim build/crossings.toml bias_block` at each corner after that fix, 2026-12-25, schematic
+(the rest of `make crossings` was not run again): 0.146-0.245 V and 0.152-0.249 V, 0.254 and
+0.264 V at ff_hot; marg_n misses the aim by 4.5 mV at ss, 2.7 V, -20 C (ss_cold), where the
+sc_block output range and the chain's rows hold (tables above and below). The follower load
+reads 8.5-14.8 uA against the header's 10 uA, the OTA tail 14.4-28.0 uA against 20 uA.
 
 **x_ls_vgs_a and x_ls_vgd_a: 3.47 V at tt and 3.80 V at both 3.6 V crossings.** fpd_ls at vdd
 crosses the 3.3 V rating through its latch nodes' undershoot, as the oxide-stress record of the
