@@ -182,8 +182,20 @@ def test_bench_rejection_and_fpn():
     assert m.bench_rejection(log_of(fr))["rej_db"] == pytest.approx(40.0)
     with pytest.raises(m.MeasureError):
         m.bench_rejection(log_of(fr[:3]))
-    assert m.bench_fpn(log_of([rowframe(0, 0, 1.6535)]))["offset_mv"] == pytest.approx(3.5)
-    assert m.bench_fpn(log_of([rowframe(0, 0, 1.6465)]))["offset_mv"] == pytest.approx(-3.5)
+    settled = "vbsf_err_mv = 0.02"
+    assert m.bench_fpn(log_of([rowframe(0, 0, 1.6535)], settled))["offset_mv"] == pytest.approx(3.5)
+    assert m.bench_fpn(log_of([rowframe(0, 0, 1.6465)], settled))["offset_mv"] == pytest.approx(-3.5)
+
+
+def test_bench_fpn_needs_a_settled_follower_bias():
+    dark = [rowframe(0, 0, 1.6535)]
+    assert m.bench_fpn(log_of(dark, "vbsf_err_mv = 0.99"))["vbsf_err_mv"] == pytest.approx(0.99)
+    with pytest.raises(m.MeasureError, match="not settled"):
+        m.bench_fpn(log_of(dark, "vbsf_err_mv = 1.5"))
+    with pytest.raises(m.MeasureError, match="not settled"):
+        m.bench_fpn(log_of(dark, "vbsf_err_mv = -1"))
+    with pytest.raises(m.MeasureError, match="missing"):
+        m.bench_fpn(log_of(dark))
 
 
 def recframe(vd, vs):

@@ -215,10 +215,18 @@ def bench_rejection(v):
                                             d1["da"], d1["db"], d1["vd"]))}
 
 
+VBSF_SETTLED_MV = 1.0  # the follower bias line within 1 mV of its filter's input (testmode's bound)
+
+
 def bench_fpn(v):
-    """Both pixels dark: V_d - vref of the last frame, in mV."""
+    """Both pixels dark: V_d - vref of the last frame, in mV. No figure unless the follower bias
+    line had settled (vbsf_err_mv, the deck's larger distance of vbsf from its filter's input at
+    the start of row 1 and at the reading, at most 1 mV)."""
+    (vbsf_err,) = need(v, "vbsf_err_mv")
+    if not 0 <= vbsf_err <= VBSF_SETTLED_MV:
+        raise MeasureError(f"vbsf is {vbsf_err:.3g} mV from its filter's input: the follower bias had not settled")
     f = read_frames(v)[-1]
-    return {"offset_mv": 1e3 * (f["vd"] - f["vref"])}
+    return {"offset_mv": 1e3 * (f["vd"] - f["vref"]), "vbsf_err_mv": vbsf_err}
 
 
 def bench_settling(v):

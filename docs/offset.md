@@ -83,7 +83,11 @@ At tt the one-sided 95 % upper bound of sigma from 98 samples is about 4.9 mV (c
 Two of the 100 runs found no operating point (samples 20 and 66: Newton, gmin and source stepping
 and the 10 us transient fallback all failed) and gave no figure; sample 65's operating point came
 from that 10 us fallback, which can leave the follower bias line unsettled (Design failures, "Chain
-with the extracted core"), and its offset (0.47 mV) is kept: sigma without it is 4.35 mV.
+with the extracted core"), and its offset (0.47 mV) is kept: sigma without it is 4.35 mV. Since
+these runs the fpn deck checks that line itself: it prints vbsf_err_mv, the larger distance of vbsf
+from its filter's input at the start of row 1 and where V_d is read, and tools/measure.py gives no
+figure above 1 mV (testmode's bound); samples 1-3 at tt read 0.40 mV (`signoff sim signoff/foypd.toml
+fpn --corner tt --samples 3`, core extracted, 2026-12-25).
 
 A seed draws the same standard deviates at every corner (the corner changes the nominal devices,
 not the draw), so sample K at ss_cold or ff_hot is sample K at tt moved by the corner: over seeds 1-9 the
