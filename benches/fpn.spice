@@ -34,7 +34,8 @@ echo "vddd_v = $&vdddc"
 * The follower loads' bias vbsf sits behind an RC filter of about 20 us: a sample whose operating
 * point came from a transient start with the line off its value would read a drifting offset.
 * vbsf_err_mv is the larger distance of vbsf from its filter's input (sf0 in fpd_bias) at the
-* start of row 1 and where V_d is read; tools/measure.py fpn gives no figure above 1 mV.
+* start of row 1 and where V_d is read; above 1 mV the deck stops without reading the row (and
+* tools/measure.py fpn would give no figure either).
 let dbf = v(xdut.vbsf) - v(xdut.xbias.sf0)
 let tbf1 = 1.051u + 20u
 let tbf2 = 1.051u + 20u + 107*100n - 10n
@@ -47,6 +48,10 @@ if abs(m_bf2) gt abs(m_bf1)
   let vbsf_err_mv = 1e3*abs(m_bf2)
 end
 echo "vbsf_err_mv = $&vbsf_err_mv"
+if vbsf_err_mv gt 1
+  echo "error: vbsf is more than 1 mV from its filter's input: the follower bias had not settled; no figure"
+  quit 1
+end
 let nrows = 1
 let t0c = 1.051u
 let trowc = 20u

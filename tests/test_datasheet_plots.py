@@ -149,7 +149,7 @@ def full_tree(top):
     for k in range(1, 5):
         run_dir(top, "rejection", f"ss_cold_sample_{k}", temp=-20, log=rejection_log(1e-3 * k))
         run_dir(top, "fpn", f"tt_sample_{k}", vdd=3.3,
-                log=frames_log([(0.0, 0.0, VREF + 1e-3 * (k - 2.5), VREF)]))
+                log=frames_log([(0.0, 0.0, VREF + 1e-3 * (k - 2.5), VREF)], ["vbsf_err_mv = 0.4"]))
     stability_run(top)
     settling_run(top)
 

@@ -85,8 +85,8 @@ and the 10 us transient fallback all failed) and gave no figure; sample 65's ope
 from that 10 us fallback, which can leave the follower bias line unsettled (Design failures, "Chain
 with the extracted core"), and its offset (0.47 mV) is kept: sigma without it is 4.35 mV. Since
 these runs the fpn deck checks that line itself: it prints vbsf_err_mv, the larger distance of vbsf
-from its filter's input at the start of row 1 and where V_d is read, and tools/measure.py gives no
-figure above 1 mV (testmode's bound); samples 1-3 at tt read 0.40 mV (`signoff sim signoff/foypd.toml
+from its filter's input at the start of row 1 and where V_d is read, and stops without a
+figure above 1 mV (testmode's bound; tools/measure.py fpn refuses one too); samples 1-3 at tt read 0.40 mV (`signoff sim signoff/foypd.toml
 fpn --corner tt --samples 3`, core extracted, 2026-12-25).
 
 A seed draws the same standard deviates at every corner (the corner changes the nominal devices,
