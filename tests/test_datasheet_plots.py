@@ -152,6 +152,12 @@ def full_tree(top):
                 log=frames_log([(0.0, 0.0, VREF + 1e-3 * (k - 2.5), VREF)], ["vbsf_err_mv = 0.4"]))
     stability_run(top)
     settling_run(top)
+    for c, scale in (("tt", 1.0), ("ss_cold", 0.9), ("ff_hot", 1.1)):
+        run_dir(top, "noise", f"{c}_temp_85", vdd=3.3, temp=85, extracted=True, log=noise_log(scale))
+
+
+def noise_log(scale=1.0, terms=(200.0, 250.0, 90.0, 110.0, 160.0, 60.0)):
+    return "".join(f"{n} = {scale * t!r}\n" for n, t in zip(measure.NOISE_TERMS, terms))
 
 
 def png_size(path):
@@ -204,7 +210,7 @@ def test_missing_runs_fail_or_are_skipped_when_allowed(tmp_path, capsys):
     out = tmp_path / "curves"
     assert dp.main([str(tmp_path), "--out", str(out)]) == 1
     err = capsys.readouterr().err
-    for bench in ("linearity", "rejection", "fpn", "stability", "core_settling"):
+    for bench in ("linearity", "rejection", "fpn", "stability", "core_settling", "noise"):
         assert f"bench {bench}" in err
     assert dp.main([str(tmp_path), "--out", str(out), "--allow-missing"]) == 0
     assert capsys.readouterr().out.count("skipped, bench not run") == len(dp.CURVES)
@@ -276,3 +282,15 @@ def test_the_hold_node_by_the_extracted_cores_name_or_none(tmp_path, capsys):
     settling_run(tmp_path / "b", node="v(xcore.xcb_xhs_h)")
     with pytest.raises(dp.PlotError, match="no column of the signal hold"):
         dp.plot_hold_settling([tmp_path / "b"], tmp_path)
+
+
+def test_the_noise_breakdown_needs_all_six_terms(tmp_path, capsys):
+    run_dir(tmp_path, "noise", "tt_temp_85", temp=85, log=noise_log().replace("n_phi2_uv", "n_phi3_uv"))
+    assert only(tmp_path, "noise_breakdown") == 1
+    assert "n_phi2_uv" in capsys.readouterr().err
+
+
+def test_a_negative_noise_term_fails(tmp_path, capsys):
+    run_dir(tmp_path, "noise", "tt_temp_85", temp=85, log=noise_log(terms=(200, -250, 90, 110, 160, 60)))
+    assert only(tmp_path, "noise_breakdown") == 1
+    assert "negative" in capsys.readouterr().err

@@ -22,6 +22,8 @@ The curves, each from the figures the bench prints (read with tools/measure.py's
   hold_settling.png  core_settling (signoff/core.toml): the signal hold after shs rises, from the
                      hold.dat the deck writes, against its final value in % of the bus swing,
                      with the row's band
+  noise_breakdown.png  noise (85 C): the six terms of the read-noise estimate and their rss at
+                     each corner found, with the row's limit and its stretch
 Limits are read from signoff/foypd.limits.toml and signoff/core.limits.toml.
 
 A curve whose bench has no run folder, a run folder without run.log, a log without the figures
@@ -477,8 +479,46 @@ def plot_hold_settling(folders, out):
     return _save(fig, out, "hold_settling.png"), [run]
 
 
+NOISE_LABELS = ("holds, kT/C", "pixel and bus (CDS)", "SC reset, kT/C", "phi1", "phi2", "bias")
+
+
+def plot_noise_breakdown(folders, out):
+    found = find_runs(folders, "noise")
+    runs = [r for r in (found.get(n) for n in sorted(found)) if r is not None and r.sample is None]
+    order = {"tt": 0, "ss_cold": 1, "ff_hot": 2}
+    runs.sort(key=lambda r: (order.get(r.corner, 9), r.corner))
+    if not runs:
+        raise Missing("no nominal noise run")
+    row, stretch = limits("foypd", "noise"), limits("foypd", "noise_stretch")
+    fig, ax = _fig()
+    n = len(runs)
+    width = 0.8 / n
+    y = np.arange(len(NOISE_LABELS) + 1)
+    totals, top = [], row["max"]
+    for i, run in enumerate(runs):
+        terms = run.need(*measure.NOISE_TERMS)
+        total = run.call(measure.bench_noise)["out_uv"]
+        totals.append(f"{run.corner} {total:.0f}")
+        top = max(top, total)
+        ax.barh(y + (i - (n - 1) / 2) * width, list(terms) + [total], height=width, color=f"C{i}",
+                label=f"{run.label}: {total:.1f} uV rms")
+    ax.axvline(row["max"], color="r", ls="--", lw=1, label=f"limit {row['max']:g} uV (total)")
+    ax.axvline(stretch["max"], color="C2", ls=":", lw=1, label=f"stretch {stretch['max']:g} uV")
+    ax.set_yticks(y)
+    ax.set_yticklabels(list(NOISE_LABELS) + ["total (rss)"], fontsize=8)
+    ax.invert_yaxis()
+    ax.set_xlabel("uV rms at vout, difference phase (estimate)")
+    ax.grid(alpha=0.3, axis="x")
+    ax.set_xlim(0, 1.3 * top)
+    ax.legend(fontsize=7, loc="upper right")
+    ax.set_title(f"Read-noise estimate by term, noise bench (.noise of static states plus kT/C; "
+                 f"{views(runs)})\ntotal {', '.join(totals)} uV rms", fontsize=8)
+    return _save(fig, out, "noise_breakdown.png"), runs
+
+
 CURVES = {"vd_vs_light": plot_vd_vs_light, "inl": plot_inl, "rejection": plot_rejection,
-          "offset_hist": plot_offset_hist, "ota_loop": plot_ota_loop, "hold_settling": plot_hold_settling}
+          "offset_hist": plot_offset_hist, "ota_loop": plot_ota_loop, "hold_settling": plot_hold_settling,
+          "noise_breakdown": plot_noise_breakdown}
 
 
 def main(argv=None):
