@@ -205,12 +205,13 @@ curves: venv
 # The records too long for CI, on the real-number model (tools/model_records.py): the full
 # linearity sweep, a 1000-frame noise record and the polarizer scaling, with the parameters the
 # `model` bench fitted at tt in the newest run folder under build/signoff/ (MODEL_PARAMS=FILE to
-# choose). The noise record runs the model's noise term at MODEL_NOISE_UV (default 485.3, the
-# read-noise row's best recorded estimate; no estimate of the present design exists).
+# choose). The noise record runs the model's noise term at MODEL_NOISE_UV, by default the
+# noise_uv that the model bench wrote into that file (the noise deck's estimate at its corner).
 MODEL_PARAMS ?= $(shell ls -t build/signoff/*/spec/model/tt/model_params.args 2>/dev/null | head -1)
-MODEL_NOISE_UV ?= 485.3
+MODEL_NOISE_UV ?= $(shell sed -n 's/^+noise_uv=//p' $(MODEL_PARAMS) 2>/dev/null)
 model-records: rtl venv
 	@test -n "$(MODEL_PARAMS)" || { echo "no model_params.args under build/signoff: run the model bench first"; exit 1; }
 	$(PY) tools/model_records.py lin $(MODEL_PARAMS) build/model_records/lin
+	@test -n "$(MODEL_NOISE_UV)" || { echo "no noise_uv in $(MODEL_PARAMS): rerun the model bench"; exit 1; }
 	$(PY) tools/model_records.py noise $(MODEL_PARAMS) build/model_records/noise --noise-uv $(MODEL_NOISE_UV)
 	$(PY) tools/model_records.py pol $(MODEL_PARAMS) build/model_records/pol

@@ -1,6 +1,7 @@
 FOYPD read-noise estimate at the difference output: .noise of the chain in three static states plus kT/C by hand
 * Figure noise.out_uv (tools/measure.py noise) = rss of the six terms below, uV rms at vout,
-* difference phase, dark frame, schematic; temperature, corner and supply from signoff.
+* difference phase, dark frame; the core as signoff gives it (extracted, or schematic with
+* --schematic), the rest of the chain schematic; temperature, corner and supply from signoff.
 * ESTIMATE: ngspice has no periodic noise analysis. Each term is small-signal .noise of a static
 * state of the chain (1 Hz - 10 GHz, 20 points a decade) or a sampling kT/C added by hand; where
 * two samples of the same noise are subtracted, the spectrum is weighted as stated. G is the
@@ -45,6 +46,12 @@ FOYPD read-noise estimate at the difference output: .noise of the chain in three
 * itself, power law between points as ngspice does, and checks that (a) its integral of
 * onoise_spectrum matches ngspice's onoise_total within 0.5% and (b) the listed devices' spectra
 * add up to onoise_spectrum at every frequency (a device missing from the lists fails the run).
+* The core's devices are grouped by tools/noise_groups.py, from ngspice's expanded listing of this
+* run (the netlist it simulates, with the names of the spectra), by their connections: the
+* schematic core's hierarchy and the extracted core's flat numbering (followers and loads in two
+* fingers, MIM dummies) alike; a device that fits no rule or two, a rule left empty or a hold
+* that drives the wrong port stops the deck, as does a missing or garbled listing. C_H is read
+* from the MIM units that the script finds on each hold node.
 * Every term must come out finite and positive, else the deck quits with an error. The
 * independent-draw values (no auto-zero, no CDS) are printed as diagnostics.
 *
@@ -61,10 +68,20 @@ FOYPD read-noise estimate at the difference output: .noise of the chain in three
 *   nodes, the summing node and the bias lines their starting guesses: without them ngspice's op
 *   fails at ff_hot or lands on the bias reference's zero-current state (the deck checks vbn and
 *   vbp in every state).
+* - aliases: the deck reaches the two floating diffusions and the four hold nodes as fda, fdb,
+*   hra, hsa, hrb, hsb, each tied by 0 V sources to the node's name in the schematic core
+*   (xdut.xcore.xpa.fd) and in the extracted one (xdut.xcore.xpa_fd, the schematic's name
+*   flattened); the source whose name is not in this run's core ends on a net of its own, which
+*   nothing else touches (tools/noise_groups.py checks both). They carry only the aids' currents.
+* - a fresh start for phi2: ngspice starts an operating point from the last solution; the deck
+*   resets the circuit before phi2 and sets the aids again (see run 3).
 * - a DC servo for the summing node, which has no DC path in phi2 (off in the other states): the
 *   OTA output minus vref drives 1 uS into 1 F, whose voltage drives 1 nS into inn; noiseless,
 *   and its admittance from the OTA output to inn is under 2e-16 S at 1 Hz (C_f1: 2e-11 S), so
-*   the phi2 transfers stay flat from 1 Hz as phi1's.
+*   the phi2 transfers stay flat from 1 Hz as phi1's. A noiseless 10 nS leak on the integrator
+*   (pole at 2e-9 Hz, nothing changes from 1 Hz) bounds its DC gain to 100: with rshunt alone
+*   (1e7) ngspice found no phi2 operating point at tt on the extracted core, and at ff_hot it
+*   ended with vout 4.6 mV off vref.
 * - observers: controlled sources that sense node voltages and drive only their own output node
 *   (et, e1*, e2), each with a 0 V source in series as the .noise input (gain exactly 1).
 * - the harness's rdc_inn and rdc_nf (10 Gohm to vref) are raised to 10 Pohm (see .control).
@@ -98,39 +115,58 @@ xk_pbs c_pbs vddd 0 fpd_nctl
 xk_pcf2 c_pcf2 vddd 0 fpd_nctl
 xk_colsel c_colsel vddd 0 fpd_nctl
 
+* the core's floating nodes under bench aliases (see header): the two floating diffusions and the
+* four hold nodes, each alias tied by 0 V to the node's name in the schematic core and in the
+* extracted one (whose nets bear the schematic's names, flattened); tools/noise_groups.py checks
+* that exactly one of each pair lands on the node and that the other ends on a net of its own
+vq_fda_s fda xdut.xcore.xpa.fd dc 0
+vq_fda_x fda xdut.xcore.xpa_fd dc 0
+vq_fdb_s fdb xdut.xcore.xpb.fd dc 0
+vq_fdb_x fdb xdut.xcore.xpb_fd dc 0
+vq_hra_s hra xdut.xcore.xca.xhr.h dc 0
+vq_hra_x hra xdut.xcore.xca_xhr_h dc 0
+vq_hsa_s hsa xdut.xcore.xca.xhs.h dc 0
+vq_hsa_x hsa xdut.xcore.xca_xhs_h dc 0
+vq_hrb_s hrb xdut.xcore.xcb.xhr.h dc 0
+vq_hrb_x hrb xdut.xcore.xcb_xhr_h dc 0
+vq_hsb_s hsb xdut.xcore.xcb.xhs.h dc 0
+vq_hsb_x hsb xdut.xcore.xcb_xhs_h dc 0
 * operating-point aids (see header): a DC source through 100 Gohm into each floating node
 va_fda a_fda 0 dc 2
-ra_fda a_fda xdut.xcore.xpa.fd 100g
+ra_fda a_fda fda 100g
 va_fdb a_fdb 0 dc 2
-ra_fdb a_fdb xdut.xcore.xpb.fd 100g
+ra_fdb a_fdb fdb 100g
 va_pda a_pda 0 dc 2
 ra_pda a_pda pd_a 100g
 va_pdb a_pdb 0 dc 2
 ra_pdb a_pdb pd_b 100g
 va_hra a_hra 0 dc 1
-ra_hra a_hra xdut.xcore.xca.xhr.h 100g
+ra_hra a_hra hra 100g
 va_hsa a_hsa 0 dc 1
-ra_hsa a_hsa xdut.xcore.xca.xhs.h 100g
+ra_hsa a_hsa hsa 100g
 va_hrb a_hrb 0 dc 1
-ra_hrb a_hrb xdut.xcore.xcb.xhr.h 100g
+ra_hrb a_hrb hrb 100g
 va_hsb a_hsb 0 dc 1
-ra_hsb a_hsb xdut.xcore.xcb.xhs.h 100g
+ra_hsb a_hsb hsb 100g
 * starting guesses for the nearly floating nodes and the bias lines (each op converges from them
 * at every corner, with the bias reference on)
-.nodeset v(xdut.xcore.xpa.fd)=2 v(xdut.xcore.xpb.fd)=2 v(pd_a)=2 v(pd_b)=2
-.nodeset v(xdut.xcore.xca.xhr.h)=1 v(xdut.xcore.xca.xhs.h)=1 v(xdut.xcore.xcb.xhr.h)=1
-.nodeset v(xdut.xcore.xcb.xhs.h)=1 v(xdut.xsc.inn)={vdd/2} v(xdut.xsc.out)={vdd/2} v(nsv)=0
+.nodeset v(fda)=2 v(fdb)=2 v(pd_a)=2 v(pd_b)=2
+.nodeset v(hra)=1 v(hsa)=1 v(hrb)=1
+.nodeset v(hsb)=1 v(xdut.xsc.inn)={vdd/2} v(xdut.xsc.out)={vdd/2} v(nsv)=0
 .nodeset v(xdut.xsc.xnet.nf)={vdd/2} v(xdut.vbn)=0.9 v(xdut.vbp)={vdd-0.9}
 * AC probe for G (zero in every other analysis)
-iac_hsa 0 xdut.xcore.xca.xhs.h dc 0 ac 0
+iac_hsa 0 hsa dc 0 ac 0
 * DC servo for the summing node in phi2 (see header; off in the other states, where prst is on):
 * the OTA output minus vref integrated on 1 F, fed back into inn
 gsv1 0 nsv xdut.xsc.out vref 0
 csv nsv 0 1
 gsv2 0 xdut.xsc.inn nsv 0 0
+* the integrator's DC leak: a noiseless 10 nS on nsv (its pole at 2e-9 Hz), which bounds the
+* servo's DC gain to 100 V/V (else 1e7, set by rshunt alone) and so keeps its Newton steps finite
+gsv3 nsv 0 nsv 0 0
 
 * observers (see header); gains of e1* are set from this corner's capacitances before phi1
-et ot 0 xdut.xcore.xca.xhr.h xdut.xcore.xcb.xhr.h 1
+et ot 0 hra hrb 1
 vkt obt ot dc 0 ac 0
 e1a o1a 0 xdut.xsc.xnet.na xdut.xsc.inn 2
 e1b o1b o1a xdut.xsc.xnet.nb xdut.xsc.inn 2
@@ -162,32 +198,45 @@ let tsc = 2.2e-6
 alter @rdc_inn[resistance] = 1e16
 alter @rdc_nf[resistance] = 1e16
 
+* ---- the core's devices by group, from this run's own netlist -------------------------------
+* ngspice's expanded listing is the netlist it simulates, under the names of the noise spectra;
+* tools/noise_groups.py groups the core's devices in it by their connections (the schematic's
+* hierarchy and Magic's flat numbering alike), checks the aliases above, and writes the groups
+* as a control file; on any doubt it writes nothing and the deck stops.
+listing e > noise_listing.txt
+shell rm -f noise_core.ctl
+shell python3 $ROOT/tools/noise_groups.py noise_listing.txt noise_core.ctl
+set core_groups_ok = 0
+source noise_core.ctl
+if $core_groups_ok eq 0
+  echo "error: tools/noise_groups.py gave no grouping of the core (see its line above)"
+  quit 1
+end
+echo "core: $core_view; FD $node_fd_a $node_fd_b; holds $node_h_ar $node_h_as $node_h_br $node_h_bs"
+
 * ---- every noisy device, by group, as ngspice names its noise (onoise_NAME) ----
 set gname = ( pixel sink hold_sw hold_fol tsw sc_rst sc_plate sc_cf2 sc_out ota bias vref shifters drive bench aid )
 set devs = ( )
 set grp = ( )
-foreach p xdut.xcore.xpa xdut.xcore.xpb
-  foreach w xm_rst xm_tx xm_sf xm_sel
-    set devs = ( $devs n.{$p}.{$w}.nsg13_hv_nmos )
-    set grp = ( $grp 1 )
-  end
+foreach d $core_pixel
+  set devs = ( $devs $d )
+  set grp = ( $grp 1 )
 end
-foreach p xdut.xcore.xca.xsnk xdut.xcore.xcb.xsnk
-  foreach w xm_snk xm_on xm_off
-    set devs = ( $devs n.{$p}.{$w}.nsg13_hv_nmos )
-    set grp = ( $grp 2 )
-  end
+foreach d $core_sink
+  set devs = ( $devs $d )
+  set grp = ( $grp 2 )
 end
-foreach p xdut.xcore.xca.xhr xdut.xcore.xca.xhs xdut.xcore.xcb.xhr xdut.xcore.xcb.xhs
-  set devs = ( $devs n.{$p}.xm_sw.nsg13_hv_nmos n.{$p}.xm_swp.nsg13_hv_pmos )
-  set grp = ( $grp 3 3 )
-  set devs = ( $devs n.{$p}.xm_fol.nsg13_hv_pmos n.{$p}.xm_ld.nsg13_hv_pmos )
-  set devs = ( $devs r.{$p}.xc_h1.r1 r.{$p}.xc_h2.r1 )
-  set grp = ( $grp 4 4 4 4 )
+foreach d $core_hold_sw
+  set devs = ( $devs $d )
+  set grp = ( $grp 3 )
 end
-foreach p xdut.xcore.xca.xtsw xdut.xcore.xcb.xtsw
-  set devs = ( $devs n.{$p}.xm_n.nsg13_hv_nmos n.{$p}.xm_p.nsg13_hv_pmos )
-  set grp = ( $grp 5 5 )
+foreach d $core_hold
+  set devs = ( $devs $d )
+  set grp = ( $grp 4 )
+end
+foreach d $core_tsw
+  set devs = ( $devs $d )
+  set grp = ( $grp 5 )
 end
 set devs = ( $devs n.xdut.xsc.xnet.xm_rsn.nsg13_hv_nmos n.xdut.xsc.xnet.xm_rsp.nsg13_hv_pmos )
 set devs = ( $devs n.xdut.xsc.xnet.xm_lrn.nsg13_hv_nmos n.xdut.xsc.xnet.xm_lrp.nsg13_hv_pmos )
@@ -317,8 +366,8 @@ if $run eq 1
     end
     setplot const
     let vv = vector(4)
-    let vv[0] = {$pl}.v(xdut.xcore.xpa.fd)
-    let vv[1] = {$pl}.v(xdut.xcore.xpb.fd)
+    let vv[0] = {$pl}.v(fda)
+    let vv[1] = {$pl}.v(fdb)
     let vv[2] = {$pl}.v(pd_a)
     let vv[3] = {$pl}.v(pd_b)
     let vtg = {$pl}.v(vrd)
@@ -344,16 +393,26 @@ if $run eq 1
     quit 1
   end
   echo "track: FD, PD at $&vv V (target $&vtg), aid sources $&ip V"
+  let ipfd = ip
   let vbus = vector(2)
   let vbus[0] = {$pl}.v(col_a)
   let vbus[1] = {$pl}.v(col_b)
   echo "track: bus levels $&vbus V"
   * capacitances at this corner, from the chain's own instances
-  let c_h = vector(4)
-  let c_h[0] = @c.xdut.xcore.xca.xhr.xc_h1.c1[capacitance] + @c.xdut.xcore.xca.xhr.xc_h2.c1[capacitance]
-  let c_h[1] = @c.xdut.xcore.xca.xhs.xc_h1.c1[capacitance] + @c.xdut.xcore.xca.xhs.xc_h2.c1[capacitance]
-  let c_h[2] = @c.xdut.xcore.xcb.xhr.xc_h1.c1[capacitance] + @c.xdut.xcore.xcb.xhr.xc_h2.c1[capacitance]
-  let c_h[3] = @c.xdut.xcore.xcb.xhs.xc_h1.c1[capacitance] + @c.xdut.xcore.xcb.xhs.xc_h2.c1[capacitance]
+  * C_H: the MIM units tools/noise_groups.py found on each hold node
+  let c_h = vector(4)*0
+  foreach c $ch_ra
+    let c_h[0] = c_h[0] + @{$c}[capacitance]
+  end
+  foreach c $ch_sa
+    let c_h[1] = c_h[1] + @{$c}[capacitance]
+  end
+  foreach c $ch_rb
+    let c_h[2] = c_h[2] + @{$c}[capacitance]
+  end
+  foreach c $ch_sb
+    let c_h[3] = c_h[3] + @{$c}[capacitance]
+  end
   let c_a = @c.xdut.xsc.xnet.xc_a1.c1[capacitance] + @c.xdut.xsc.xnet.xc_a2.c1[capacitance]
   let c_b = @c.xdut.xsc.xnet.xc_b1.c1[capacitance] + @c.xdut.xsc.xnet.xc_b2.c1[capacitance]
   let c_f1 = @c.xdut.xsc.xnet.xc_f1.c1[capacitance]
@@ -425,10 +484,10 @@ if $run eq 2
     end
     setplot const
     let vv = vector(4)
-    let vv[0] = {$pl}.v(xdut.xcore.xca.xhr.h)
-    let vv[1] = {$pl}.v(xdut.xcore.xca.xhs.h)
-    let vv[2] = {$pl}.v(xdut.xcore.xcb.xhr.h)
-    let vv[3] = {$pl}.v(xdut.xcore.xcb.xhs.h)
+    let vv[0] = {$pl}.v(hra)
+    let vv[1] = {$pl}.v(hsa)
+    let vv[2] = {$pl}.v(hrb)
+    let vv[3] = {$pl}.v(hsb)
     let err = vv - htg
     if vecmax(abs(err)) lt 3e-3
       let done = 1
@@ -480,6 +539,28 @@ if $run eq 2
 end
 if $run eq 3
   * ================= run 3: difference phi2 (pas, pbr, colsel) ==============================
+  * bench aid: ngspice starts an operating point from the last solution; so that phi2's does not
+  * depend on the path through phi1, the circuit is reset here (which also undoes every alter)
+  * and set up again: the harness's DC paths, the FD/PD aids of run 1 and the hold aids of run 2.
+  reset
+  alter @rdc_inn[resistance] = 1e16
+  alter @rdc_nf[resistance] = 1e16
+  let t = ipfd[0]
+  alter @va_fda[dc] = t
+  let t = ipfd[1]
+  alter @va_fdb[dc] = t
+  let t = ipfd[2]
+  alter @va_pda[dc] = t
+  let t = ipfd[3]
+  alter @va_pdb[dc] = t
+  let t = ip[0]
+  alter @va_hra[dc] = t
+  let t = ip[1]
+  alter @va_hsa[dc] = t
+  let t = ip[2]
+  alter @va_hrb[dc] = t
+  let t = ip[3]
+  alter @va_hsb[dc] = t
   set on = ( pas pbr colsel )
   foreach c $cn
     alter @v.xk_{$c}.vc[dc] = 0
@@ -490,6 +571,7 @@ if $run eq 3
   * the summing node has no DC path with prst open: the servo holds the OTA output at vref
   alter @gsv1[gain] = 1e-6
   alter @gsv2[gain] = 1e-9
+  alter @gsv3[gain] = 1e-8
   op
   set pl = $curplot
   strcmp eq $pl const
@@ -499,10 +581,10 @@ if $run eq 3
   end
   setplot const
   let vv = vector(4)
-  let vv[0] = {$pl}.v(xdut.xcore.xca.xhr.h)
-  let vv[1] = {$pl}.v(xdut.xcore.xca.xhs.h)
-  let vv[2] = {$pl}.v(xdut.xcore.xcb.xhr.h)
-  let vv[3] = {$pl}.v(xdut.xcore.xcb.xhs.h)
+  let vv[0] = {$pl}.v(hra)
+  let vv[1] = {$pl}.v(hsa)
+  let vv[2] = {$pl}.v(hrb)
+  let vv[3] = {$pl}.v(hsb)
   if vecmax(abs(vv - htg)) gt 10e-3
     echo "error: phi2 state: hold nodes at $&vv V, not at the bus level"
     quit 1
@@ -578,7 +660,7 @@ if $run eq 3
     quit 1
   end
   setplot const
-  let g = abs({$pa}.v(vout)/{$pa}.v(xdut.xcore.xca.xhs.h))
+  let g = abs({$pa}.v(vout)/{$pa}.v(hsa))
   echo "g_ac = $&g"
   if g lt 1.5
     echo "error: column-to-output gain $&g is below 1.5"

@@ -42,9 +42,10 @@ module fpd_model #(
     parameter real A3       = -0.00146,  // cubic of the difference, 1/V^2
     parameter real OFF_D    = 0.118e-3,  // offset of V_d, V
     parameter real OFF_S    = 0.086e-3,  // offset of V_s, V
-    parameter real NOISE_UV = 0.0,       // rms noise of V_d and V_s per sample, uV: no estimate of
-                                         // the present design yet (the noise bench gives no
-                                         // figure), so 0 unless given
+    parameter real NOISE_UV = 0.0,       // rms noise of V_d and V_s per sample, uV: silent unless
+                                         // given, so that a bench can check the equations exactly;
+                                         // the model bench's estimate is +noise_uv in its
+                                         // model_params.args (473.5 uV at tt, 27 C)
     parameter real C1       = 0.072508,  // bus swing per fC of photocharge, V/fC
     parameter real C2       = -0.000458, // quadratic of the conversion, V/fC^2
     parameter real D0       = 0.04445,   // swing of a dark pixel, V

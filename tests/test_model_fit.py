@@ -1,5 +1,6 @@
 """tools/model_fit.py: its arithmetic, and the real-number model (model/fpd_model.sv) in Icarus."""
 import math
+import os
 import pathlib
 import subprocess
 import sys
@@ -179,6 +180,25 @@ def test_decks_use_signoff_cells_not_the_schematic_core(tmp_path):
     assert "xsc " in sc and "xcore " not in sc and "fpd_sc.spice" in sc
     # the SC frames' levels: sa of frame 1 is 0.36 V below ra
     assert "1.610000" in sc and "1.970000" in sc
+
+
+def test_noise_deck_is_the_noise_bench_on_signoffs_cells(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    env = {"header": "/h/header.spice", "netlist": "/h/cells.spice"}
+    d = mf.noise_deck(env)
+    assert d.splitlines()[0] == (ROOT / "benches/noise.spice").read_text().splitlines()[0]
+    assert ".include /h/header.spice" in d and ".include /h/cells.spice" in d
+    assert "$ROOT" not in d and "fpd_core.spice" not in d and "fpd_col.spice" not in d
+    assert "seq_drive.spice" not in d and ".subckt sg13g2_buf_1" in d
+    assert f"{ROOT}/tools/noise_groups.py" in d and "fpd_top.spice" in d
+
+
+def test_noise_uv_is_the_rss_of_the_six_terms():
+    terms = dict(zip(mf.measure.NOISE_TERMS, (300.0, 400.0, 0.0, 0.0, 0.0, 0.0)))
+    assert mf.noise_uv(terms) == pytest.approx(500.0)
+    del terms["n_bias_uv"]
+    with pytest.raises(mf.FitError, match="n_bias_uv"):
+        mf.noise_uv(terms)
 
 
 def test_polarizer_scaling_ideal_and_nonideal(tmp_path):

@@ -5,7 +5,7 @@ simulations at signoff's corner and compares it with the whole chain on transist
     python3 tools/model_fit.py            as signoff's command bench (needs SIGNOFF_DIR,
                                           SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD)
 
-It writes three ngspice decks into SIGNOFF_DIR, each including $SIGNOFF_HEADER (models, corner,
+It writes four ngspice decks into SIGNOFF_DIR, each including $SIGNOFF_HEADER (models, corner,
 options) and $SIGNOFF_NETLIST (the cells: the core as extracted, the rest as schematic):
 
   core   the pixel pair and its two CDS columns with the bias block and the row-line shifters,
@@ -23,12 +23,17 @@ options) and $SIGNOFF_NETLIST (the cells: the core as extracted, the rest as sch
   chain  the whole chain (benches/inc/env.spice's conditions, sequencer in the loop) over
          FRAMES, as benches/chain.spice: row 0 after reset not read, the photodiodes starting as
          after their reset (.ic at vrd), row n reading frame n.
+  noise  benches/noise.spice as it stands, at this corner and temperature (the read-noise row
+         runs it at 85 C): its six terms, whose root sum (tools/measure.py noise) is the
+         model's noise_uv, an estimate as the deck's own (.noise of static states plus kT/C).
 
 The model's parameters are the composition (model/fpd_model.sv's equations):
     g_d = g_sc_d G_f     a3 = a3_sc G_f^3     off_d = off_sc_d + g_sc_d (o_fA - o_fB)
     g_s = g_sc_s G_f     off_s = off_sc_s + g_sc_s (o_fA + o_fB)
     c1, c2, d0 as fitted, v_br = the bus level at the end of shr (mean over the core's frames)
-The noise term is left at 0 in the comparison: the transistors' transient is silent.
+noise_uv = the noise deck's out_uv. The noise term is left at 0 in the comparison: the
+transistors' transient is silent; the fitted noise_uv goes into model_params.args (the model's
+plusargs for a noisy run and for `make model-records`) and is printed as fit_noise_uv.
 Then the model runs in Icarus (model/tb_rows.sv with rtl/fpd_seq.sv) over FRAMES, and the figure
     err_mv = max over FRAMES |V_d(model) - V_d(transistors)|, in mV
 is printed with the fitted parameters. Exits non-zero when a simulation fails or a figure is
@@ -42,6 +47,9 @@ import subprocess
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TK = 100e-9                   # one tick of the sequencer
@@ -338,15 +346,12 @@ meas tran vref_{k} find v(vref) at={ts + 107 * TK - 10e-9:.9g}
     return "".join(lines)
 
 
-def chain_deck(env):
-    """The whole chain: benches/inc/env.spice without the schematic core (signoff's netlist has the
-    extracted one), over FRAMES."""
-    t0 = T0
-    trow = 20e-6
-    n = len(FRAMES)
-    envtext = (ROOT / "benches/inc/env.spice").read_text()
+def env_lines():
+    """benches/inc/env.spice as this bench includes it: without the schematic core (signoff's
+    netlist has the extracted one, as signoff leaves it out of a deck) and without the sequencer
+    (head() adds it, linked into the run folder), $ROOT filled in."""
     keep = []
-    for line in envtext.splitlines():
+    for line in (ROOT / "benches/inc/env.spice").read_text().splitlines():
         if line.startswith(".include"):
             inc = line.split()[1].replace("$ROOT", str(ROOT))
             if inc.endswith(("fpd_col.spice", "fpd_core.spice")):
@@ -355,6 +360,16 @@ def chain_deck(env):
                 continue           # in head(), with the sequencer linked into the run folder
             line = f".include {inc}"
         keep.append(line)
+    return keep
+
+
+def chain_deck(env):
+    """The whole chain: benches/inc/env.spice without the schematic core (signoff's netlist has the
+    extracted one), over FRAMES."""
+    t0 = T0
+    trow = 20e-6
+    n = len(FRAMES)
+    keep = env_lines()
     rows = ROOT / "benches/inc/rows.ctl"
     if not rows.is_file():
         raise FitError("benches/inc/rows.ctl is missing")
@@ -376,6 +391,28 @@ xdrv vddd 0 c_rst c_tx c_sel c_shr c_shs c_tsta c_tstb c_prst c_par c_pas c_pbr 
 
 
 # ---------------------------------------------------------------- running
+
+def noise_deck(env):
+    """benches/noise.spice under this bench's header and netlist (and the kit's buffer, which its
+    controls go through): its include of benches/inc/env.spice as env_lines() gives it (the core
+    extracted), $ROOT filled in as signoff does for a deck."""
+    text = (ROOT / "benches/noise.spice").read_text()
+    title, _, body = text.partition("\n")
+    inc = ".include $ROOT/benches/inc/env.spice"
+    if body.count(inc) != 1:
+        raise FitError(f"benches/noise.spice has not one line {inc!r}")
+    body = body.replace(inc, "\n".join(env_lines()))
+    return "\n".join([title, f".include {env['header']}", f".include {env['netlist']}",
+                       buf_text(), body.replace("$ROOT", str(ROOT))])
+
+
+def noise_uv(figs):
+    """The read-noise estimate (uV rms) from the noise deck's six terms, as its row reads it."""
+    try:
+        return measure.bench_noise(figs)["out_uv"]
+    except measure.MeasureError as e:
+        raise FitError(f"noise: {e}") from None
+
 
 def start(deck_text, name, run_dir):
     deck = run_dir / f"{name}.sp"
@@ -472,6 +509,8 @@ def main():
 
         ps = start(sc_deck(env, r0m), "sc", run_dir)
         running.append(ps[0])
+        pn = start(noise_deck(env), "noise", run_dir)
+        running.append(pn[0])
         sc = finish(*ps, "sc", run_dir)
         m = len(SC_FRAMES)
         vd = need(sc, [f"vd_{k}" for k in range(1, m + 1)], "sc")
@@ -483,9 +522,11 @@ def main():
         sc_s = fit_line(xs, [v - r for v, r in zip(vs, vr)], "sum")
 
         params = compose(conv, fol_a, fol_b, sc_d, sc_s, float(np.mean(vbr)))
-        # the fitted parameters as the model's plusargs, for the make targets on the model
+        noise = noise_uv(finish(*pn, "noise", run_dir))
+        # the fitted parameters, noise term included, as the model's plusargs for the make
+        # targets on the model; the comparison below runs the model silent (noise_uv 0)
         (run_dir / "model_params.args").write_text(
-            "".join(f"+{k}={v:.9g}\n" for k, v in params.items()))
+            "".join(f"+{k}={v:.9g}\n" for k, v in {**params, "noise_uv": noise}.items()))
 
         chain = finish(*pc, "chain", run_dir)
         nf = len(FRAMES)
@@ -521,6 +562,7 @@ def main():
     print(f"fit_off_d_mv = {1e3 * params['off_d']:.4f}")
     print(f"fit_off_s_mv = {1e3 * params['off_s']:.4f}")
     print(f"fit_d0_mv = {1e3 * params['d0']:.4f}")
+    print(f"fit_noise_uv = {noise:.2f}")
     print(f"err_frame = {k + 1}")
     print(f"err_mv = {err:.4f}")
     return 0

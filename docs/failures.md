@@ -112,8 +112,35 @@ order: holds, pixel, SC reset, phi1, phi2, bias.
   ways on, each outside this issue's drawn core.
 - **The noise bench found no operating point in its phi2 state at ff_hot with the OTA's 3 pF
   load**: source stepping ended with vout 4.6 mV off vref (the deck stops past 3 mV), and a
-  100 times stronger servo made the transient operating point fail. Not mended; the deck ran
+  100 times stronger servo made the transient operating point fail. Not mended then; the deck ran
   at tt on the schematic core.
+- **The noise bench on the extracted core read zeros.** Magic's flat extraction numbers the
+  core's devices X0..X51 (followers and loads as two fingers) and names its nets after the
+  schematic with underscores (xpa_fd), so the deck's hand-typed hierarchical names found no
+  devices and dangling nodes, and stopped ("a hold capacitance reads under 0.5 pF"). Fix:
+  tools/noise_groups.py groups the core's devices by their connections in ngspice's expanded
+  listing of the run itself (`listing e`, the names of the noise spectra), for the schematic
+  hierarchy and the flat numbering alike, and stops the deck on a device that fits no rule or
+  two; the deck reaches the floating diffusions and hold nodes through aliases tied by 0 V to
+  both views' names, and reads C_H from the MIM units found on each hold. On the schematic at tt
+  the new grouping gives 522.27 uV, as the hand-typed lists did.
+- **The grouping's control file replaced the circuit.** A sourced file that begins with a title
+  line loads as a new, empty circuit, so every later alter failed. Fix: the generated file
+  begins with `*ng_script`, which ngspice runs as a script on the loaded circuit.
+- **No phi2 operating point on the extracted core at tt** (Newton, gmin and source stepping and
+  the transient fallback all failed), and at ff_hot vout 4.6 mV off vref (above). Cause: the
+  summing-node servo's integrator had only the 10 Tohm shunt at DC, a DC gain of 1e7. Solving the
+  track state again first, resetting the circuit before phi2 and more iterations or gmin and
+  source steps did not help. Fix: a noiseless 10 nS leak on the integrator (its pole at 2e-9 Hz,
+  nothing changes from 1 Hz), which bounds its DC gain to 100: phi2 converges at all three
+  corners with vout within 10 uV of vref; ss_cold read the same figure without the leak. The
+  reset before phi2 stays (not shown to be needed).
+- **The present design, measured: 519.8 uV at tt, 496.2 at ss_cold, 550.3 at ff_hot (85 C,
+  estimate, core extracted; signoff sim noise at each corner).** Terms at tt: 280.0, 331.9,
+  130.0, 143.8, 198.0, 69.6 (schematic core at tt: 522.3). Against attempt 3 (485.3 uV), the
+  pixel term is higher (331.9 against 323.2) and the SC terms are those of the 3 pF and 1.5 pF
+  capacitors that went back in (SC reset 130.0 against 91.3, phi2 198.0 against 165.0). The row
+  stays open with three recorded attempts; what is left is as stated under attempt 3.
 
 ## Recovery (FC-6, FC-7)
 

@@ -20,6 +20,7 @@ two block simulations, and then judges the model against the whole chain on tran
 | core: the pixel pair and its CDS columns (extracted from the drawn layout) with fpd_bias and the row-line shifters, driven by the sequencer, followers loaded with the SC stage's plates; three frames of six photocurrents | d0, c1, c2 (bus swing against photocharge), V_br (bus reset level), the follower line x = o_f + G_f Delta |
 | SC stage (fpd_scnet and fpd_ota, schematic) with fpd_bias, its inputs stepped through 2 kohm; eight frames of follower swings | g_sc_d, a3_sc, off_sc_d (difference), g_sc_s, off_sc_s (sum) |
 | the whole chain, sequencer in the loop, eight frames from (0, 0) to (300, 300) pA | nothing: the reference the model is held to |
+| the noise bench (benches/noise.spice) as it stands, at the model bench's corner and temperature | noise_uv, the read-noise estimate (.noise of static states plus kT/C): written into model_params.args, not used in the comparison (the transistors' transient is silent) |
 
 The model's parameters are their composition (g_d = g_sc_d G_f, a3 = a3_sc G_f^3 and so on,
 tools/model_fit.py's header). `model.err_mv` is the largest |V_d(model) - V_d(transistors)| over
@@ -58,10 +59,15 @@ between the two drawn columns stays in the error.
 What the model leaves out: the end of the linear range (the column sink and the followers leaving
 their operating region at large swings; the model's only nonlinearity of the difference is the SC
 stage's cubic and the pixel's quadratic conversion, which the difference sees as a gain); the
-settling of each phase (it takes the settled values); mismatch (one set of parameters); the noise
-of the present design (its term is there, seeded, but its default is 0: the noise bench gives no
-figure for the present design, signoff/pending foypd:spec:noise); and test-mode gain errors (the
-bus follows vtest exactly).
+settling of each phase (it takes the settled values); mismatch (one set of parameters); noise by
+default (the term is there, seeded, at the model bench's estimate when given +noise_uv: 473.5 uV
+rms at tt, 27 C, run N below, an estimate; the read-noise row's 85 C figures are in the
+datasheet); and test-mode gain errors (the bus follows vtest exactly).
+
+Run N (`signoff sim` of the model bench at tt, 2026-12-25 06:06-06:16 UTC, core extracted, the
+rest schematic; the bench clock from the digital oscillator, docs/failures.md, "CI time"): a3
+-0.001444 1/V^2, c2 -0.460 mV/fC^2, d0 44.47 mV, the other parameters as above to the digits shown;
+noise_uv 473.51 uV; err_mv 1.95 mV (frame 3).
 
 ## Records on the model (outside CI)
 
@@ -71,7 +77,7 @@ run under build/signoff/ (here run M's). Run R, 2026-12-24, model (Icarus), run 
 | record | what | result |
 |---|---|---|
 | lin | A from dark to 450 pA in 5 pA steps with B dark, then B the same way (182 frames; the linearity bench's arithmetic, tools/measure.py) | INL of V_d over 0-300 pA 0.0025 % of its span; the 1 % linear range covers the whole sweep, 0.507 V of bus swing in both halves: the model has no end of range (above). The transistors' lin_range at 2.7 V is in the datasheet |
-| noise | 1000 dark frames with the noise term at 485.3 uV rms (the read-noise row's best recorded estimate, of a design since changed; a stand-in, not this design's figure), seed 1 | V_d's standard deviation 491.2 uV, 1.012 times the term (within the 2.2 % that 1000 draws allow at one sigma): the term draws what it is given |
+| noise | 1000 dark frames with the noise term at 485.3 uV rms (the read-noise row's best recorded estimate then, of a design since changed; a stand-in), seed 1; and, run S (2026-12-25, run N's parameters), at run N's noise_uv, 473.51 uV | V_d's standard deviation 491.2 uV, 1.012 times the term (within the 2.2 % that 1000 draws allow at one sigma); run S 479.2 uV, 1.012 times: the term draws what it is given |
 | pol | the corrective scaling of "CMOS Active Pixel Sensor for a Polarization-difference Camera", section 7, on the exported v_d and v_s: a 7 x 7 grid of scene components TE, TM from 0 to 270 pA through an analyzer of TE/TM peak ratio 10 (c1 = 1, c2 = 0.1; an example, not a measured analyzer), unit weights | corrected PS and PD within 0.0003 pA and 0.015 pA of the scene's; without the correction 54 pA and 27 pA off (the analyzer's 10 % leak). The pixel signals are recovered with the model's own parameters, so this checks the scaling's arithmetic and the exported outputs, not the transistors |
 
 ## Use in an SoC bench
