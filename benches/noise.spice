@@ -25,7 +25,7 @@ FOYPD read-noise estimate at the difference output: .noise of the chain in three
 *                 freezes on the summing node, referred to vout by the charge transfer,
 *                   X1 = -Q_inn/C_f1 = (C_A/C_f1)(v_na - v_inn) + (C_B/C_f1)(v_nb - v_inn)
 *                        + (v_out - v_inn) - (C_f2/C_f1)(v_inn - v_nf) - (C_wire/C_f1) v_inn
-*                        - (cgs (v_inn - v_tail) + cgd (v_inn - v_f2) + cgb v_inn)/C_f1
+*                        - (cgs (v_inn - v_tail) + cgd (v_inn - v_d2) + cgb v_inn)/C_f1
 *                 (OTA input gate charge): followers ra, sb and their plate switches here; the
 *                 OTA's share of X1 goes to n_phi2 and the bias block's to n_bias (below).
 *   n_phi2_uv     difference phi2 (pas, pbr, colsel): .noise of v(vout) with its load:
@@ -174,7 +174,7 @@ e1o o1o o1b xdut.xsc.out xdut.xsc.inn 1
 e1f o1f o1o xdut.xsc.inn xdut.xsc.xnet.nf -1
 e1w o1w o1f xdut.xsc.inn 0 0
 e1s o1s o1w xdut.xsc.inn xdut.xsc.xota.tail 0
-e1d o1d o1s xdut.xsc.inn xdut.xsc.xota.f2 0
+e1d o1d o1s xdut.xsc.inn xdut.xsc.xota.d2 0
 e1g o1g o1d xdut.xsc.inn 0 0
 vk1 ob1 o1g dc 0 ac 0
 e2 o2 0 vout 0 1
@@ -253,17 +253,17 @@ foreach w xc_a1 xc_a2 xc_b1 xc_b2 xc_f1 xc_f2
   set devs = ( $devs r.xdut.xsc.xnet.{$w}.r1 )
   set grp = ( $grp 9 )
 end
-foreach w xm_tail xm_in1 xm_in2 xm_nc1 xm_nc2 xm_ns1 xm_ns2
+foreach w xm_tail xm_in1 xm_in2 xm_ic1 xm_ic2 xm_cb xm_nc1 xm_nc2 xm_ns1 xm_ns2
   set devs = ( $devs n.xdut.xsc.xota.{$w}.nsg13_hv_nmos )
   set grp = ( $grp 10 )
 end
-foreach w xm_ps1 xm_ps2 xm_pc1 xm_pc2
+foreach w xm_ps1 xm_ps2 xm_pc1 xm_pc2 xm_pb
   set devs = ( $devs n.xdut.xsc.xota.{$w}.nsg13_hv_pmos )
   set grp = ( $grp 10 )
 end
 set devs = ( $devs r.xdut.xsc.xota.xc_c.r1 )
 set grp = ( $grp 10 )
-foreach w xm_n1 xm_n2 xm_n3 xm_n4 xm_n6 xm_nc xm_st xm_d
+foreach w xm_n1 xm_n2 xm_n2c xm_n3 xm_n4 xm_n4c xm_n6 xm_nc xm_st xm_d
   set devs = ( $devs n.xdut.xbias.{$w}.nsg13_hv_nmos )
   set grp = ( $grp 11 )
 end

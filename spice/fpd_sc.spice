@@ -10,6 +10,6 @@
 * the capacitor network, its switches and the column-select gate
 xnet ra sa rb sb inn out vout prst prstb par parb pas pasb pbr pbrb pbs pbsb pcf2 pcf2b
 + colsel colselb vref vdd vss fpd_scnet
-* the OTA: inp = vref, inn = summing node, 40 uA
+* the OTA: inp = vref, inn = summing node, 45 uA (two 20 uA folding sources and 5 uA for the input cascodes' gate)
 xota vref inn out vbn vbnc vbp vbpc vdd vss fpd_ota
 .ends fpd_sc

@@ -82,11 +82,13 @@ N 200 170 200 190 {lab=u1}
 C {lab_wire.sym} 200 180 0 1 {name=lu1 lab=u1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 220 220 0 1 {name=M_u1 w=0.3u l=100u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
 T {M_u1: pull-up of y, 1 of 8 in series
-(800 um in all): 7-25 nA once running,
+(800 um in all): 25-41 nA once running,
 under 1% of the reference at every
-corner; gate at vbn, so it is fully on
-while the reference is off and weaker
-once it runs} 300 163 0 0 0.18 0.18 {layer=8}
+corner; gates on vss, not on vbn: the
+chain's 240 um^2 of inverted channel
+tied vbn to nodes near vdd and pulled
+it 68 mV down for a 100 mV supply
+step, which reached vbsf (FC-7)} 300 163 0 0 0.18 0.18 {layer=8}
 N 100 -340 200 -340 {lab=vdd}
 N 100 -260 200 -260 {lab=vdd}
 N 100 -180 200 -180 {lab=vdd}
@@ -103,24 +105,25 @@ N 100 -100 100 -20 {lab=vdd}
 N 100 -20 100 60 {lab=vdd}
 N 100 60 100 140 {lab=vdd}
 N 100 140 100 220 {lab=vdd}
-N 240 -340 280 -340 {lab=vbn}
-N 240 -260 280 -260 {lab=vbn}
-N 240 -180 280 -180 {lab=vbn}
-N 240 -100 280 -100 {lab=vbn}
-N 240 -20 280 -20 {lab=vbn}
-N 240 60 280 60 {lab=vbn}
-N 240 140 280 140 {lab=vbn}
-N 240 220 280 220 {lab=vbn}
+N 240 -340 280 -340 {lab=vss}
+C {lab_pin.sym} 280 -340 0 1 {name=lvssu lab=vss}
+N 240 -260 280 -260 {lab=vss}
+N 240 -180 280 -180 {lab=vss}
+N 240 -100 280 -100 {lab=vss}
+N 240 -20 280 -20 {lab=vss}
+N 240 60 280 60 {lab=vss}
+N 240 140 280 140 {lab=vss}
+N 240 220 280 220 {lab=vss}
 N 240 330 280 330 {lab=vbn}
-N 280 -340 280 -260 {lab=vbn}
-N 280 -260 280 -220 {lab=vbn}
-N 280 -220 280 -180 {lab=vbn}
-N 280 -180 280 -100 {lab=vbn}
-N 280 -100 280 -20 {lab=vbn}
-N 280 -20 280 60 {lab=vbn}
-N 280 60 280 140 {lab=vbn}
-N 280 140 280 220 {lab=vbn}
-N 280 220 280 330 {lab=vbn}
+N 280 -340 280 -260 {lab=vss}
+N 280 -260 280 -220 {lab=vss}
+N 280 -220 280 -180 {lab=vss}
+N 280 -180 280 -100 {lab=vss}
+N 280 -100 280 -20 {lab=vss}
+N 280 -20 280 60 {lab=vss}
+N 280 60 280 140 {lab=vss}
+N 280 140 280 220 {lab=vss}
+C {lab_pin.sym} 280 330 0 1 {name=lvbnd lab=vbn}
 N 200 250 200 275 {lab=y}
 N 200 275 200 300 {lab=y}
 C {sg13g2_pr/sg13_hv_nmos.sym} 220 330 0 1 {name=M_d w=0.3u l=10u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
@@ -156,7 +159,6 @@ N 600 -270 600 -220 {lab=vbn}
 N 600 -220 600 0 {lab=vbn}
 N 600 0 600 30 {lab=vbn}
 C {lab_wire.sym} 600 -120 3 0 {name=l2 lab=vbn}
-N 280 -220 480 -220 {lab=vbn}
 N 480 -220 600 -220 {lab=vbn}
 C {sg13g2_pr/cap_cpara.sym} 480 -160 0 0 {name=C_n C=5f model=cparasitic spiceprefix=X}
 T {C_n: estimated
@@ -184,7 +186,19 @@ N 1040 -300 1080 -300 {lab=vdd}
 N 1080 -300 1080 -420 {lab=vdd}
 N 1040 -270 1040 -230 {lab=vbp}
 N 1040 -230 1040 -200 {lab=vbp}
-N 1040 -200 1040 30 {lab=vbp}
+N 1040 -200 1040 -40 {lab=vbp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 -10 0 0 {name=M_n2c w=8u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 1000 -10 0 0 {name=l30 lab=vbnc}
+N 1040 -10 1080 -10 {lab=vss}
+C {lab_pin.sym} 1080 -10 0 1 {name=l31 lab=vss}
+N 1040 20 1040 30 {lab=n2c}
+C {lab_wire.sym} 1040 25 3 0 {name=l34 lab=n2c}
+T {M_n2c: cascode of M_n2, gate vbnc: holds
+M_n2's drain near 0.5 V whatever vdd, so its
+current, and with it vbn, no longer follows
+vdd through M_n2's channel-length modulation
+(vbn moved 0.85 mV per 100 mV of supply,
+which reached vbsf through M_n4, FC-7)} 1100 -60 0 0 0.18 0.18 {layer=8}
 N 1040 -230 980 -230 {lab=vbp}
 N 980 -230 980 -300 {lab=vbp}
 C {lab_wire.sym} 1040 -100 3 0 {name=l5 lab=vbp}
@@ -202,13 +216,16 @@ N 1040 60 1080 60 {lab=vss}
 C {lab_pin.sym} 1080 60 0 1 {name=l6 lab=vss}
 N 1040 90 1040 140 {lab=nr}
 C {lab_wire.sym} 1040 115 3 0 {name=l7 lab=nr}
-C {sg13g2_pr/rppd.sym} 1040 170 0 0 {name=R_b w=1u l=109u body=vss model=rppd spiceprefix=X b=0 m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1040 170 0 0 {name=R_b w=1u l=104u body=vss model=rppd spiceprefix=X b=0 m=1 hide_texts=true}
 T {R_b rppd, body vss
-w/l = 1u / 109u
-(about 28 kohm)} 1055 145 0 0 0.2 0.2 {}
+w/l = 1u / 104u
+(about 27 kohm)} 1055 145 0 0 0.2 0.2 {}
 T {R_b: sets the reference, gm1 about 1/R_b; rppd:
 260 ohm/sq, 170 ppm/K, so gm stays nearly flat
-over temperature} 660 230 0 0 0.2 0.2 {layer=8}
+over temperature; 104 um: with M_n2c the
+channel-length current M_n2 had at 2.2 V is
+gone, and 5 um less of R_b restores 5 uA
+(4.97 uA at tt, 3.75 at ss_cold, 6.95 at ff_hot)} 660 230 0 0 0.2 0.2 {layer=8}
 N 1040 200 1040 440 {lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 820 -40 0 0 {name=M_st w=0.5u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
 T {M_st: start-up injector from
@@ -293,15 +310,28 @@ N 2220 -300 2260 -300 {lab=vdd}
 N 2260 -300 2260 -420 {lab=vdd}
 N 2220 -270 2220 -230 {lab=sf0}
 N 2220 -230 2220 -100 {lab=sf0}
-N 2220 -100 2220 30 {lab=sf0}
+N 2220 -100 2220 -70 {lab=sf0}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -40 0 0 {name=M_n4c w=1u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 2180 -40 0 0 {name=l32 lab=vbnc}
+N 2220 -40 2260 -40 {lab=vss}
+C {lab_pin.sym} 2260 -40 0 1 {name=l33 lab=vss}
+N 2220 -10 2220 30 {lab=n4c}
+C {lab_wire.sym} 2220 10 3 0 {name=l35 lab=n4c}
+T {M_n4c: cascode of M_n4, gate
+vbnc: M_n4's drain stays near
+0.5 V, so sf0's current does
+not follow vdd (FC-7)} 2000 -160 0 0 0.18 0.18 {layer=8}
 N 2220 -230 2160 -230 {lab=sf0}
 N 2160 -230 2160 -300 {lab=sf0}
 N 2160 -300 2180 -300 {lab=sf0}
-C {lab_wire.sym} 2220 -40 3 0 {name=l15 lab=sf0}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 60 0 0 {name=M_n4 w=1u l=2u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-T {M_n4: half
-of M_n1:
-2.5 uA} 2275 250 0 0 0.2 0.2 {layer=8}
+C {lab_wire.sym} 2220 -85 3 0 {name=l15 lab=sf0}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 60 0 0 {name=M_n4 w=1.1u l=2u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+T {M_n4: half of M_n1,
+2.5 uA: W 1.1 um with
+its drain at 0.5 V
+under M_n4c (vbsf
+within 6 mV of the
+uncascoded branch)} 2275 250 0 0 0.2 0.2 {layer=8}
 N 2180 60 2140 60 {lab=vbn}
 C {lab_pin.sym} 2140 60 0 0 {name=l16 lab=vbn}
 N 2220 90 2220 440 {lab=vss}

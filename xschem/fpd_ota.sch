@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 P 4 5 -460 -620 1880 -620 1880 500 -460 500 -460 -620 {}
-T {fpd_ota: NMOS-input folded-cascode OTA, 40 uA} -400 -590 0 0 0.6 0.6 {}
-T {inp is vref, inn the summing node. Input pair and tail in the middle; each folding branch stacks source (vbp),
-PMOS cascode (vbpc), NMOS cascode (vbnc) and the low-voltage cascode mirror (M_ns1, M_ns2, gates on m).} -400 -540 0 0 0.3 0.3 {layer=13}
+T {fpd_ota: NMOS-input folded-cascode OTA, 45 uA} -400 -590 0 0 0.6 0.6 {}
+T {inp is vref, inn the summing node. Input pair and tail in the middle, each input under an NMOS cascode (M_ic1, M_ic2) whose
+gate vcas rides one diode (M_cb) above the tail; each folding branch stacks source (vbp), PMOS cascode (vbpc), NMOS cascode
+(vbnc) and the low-voltage cascode mirror (M_ns1, M_ns2, gates on m).} -400 -540 0 0 0.3 0.3 {layer=13}
 C {ipin.sym} -400 -110 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 180 0 0 {name=p2 lab=inn}
 C {opin.sym} 1760 -90 0 0 {name=p3 lab=out}
@@ -71,7 +72,21 @@ the mirror gate line} 380 340 0 0 0.2 0.2 {layer=8}
 N 360 340 360 440 {lab=vss}
 N 220 -250 350 -250 {lab=f1}
 N 350 -250 580 -250 {lab=f1}
-N 580 -250 580 -140 {lab=f1}
+N 580 -250 580 -230 {lab=f1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 -200 0 0 {name=M_ic1 w=16u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+N 580 -170 580 -140 {lab=d1}
+C {lab_wire.sym} 580 -155 3 0 {name=l23 lab=d1}
+N 580 -200 620 -200 {lab=vss}
+C {lab_pin.sym} 620 -200 0 1 {name=l24 lab=vss}
+C {lab_pin.sym} 540 -200 0 0 {name=l25 lab=vcas}
+T {M_ic1: input cascode at 10 uA, as M_nc1 (weak
+inversion): holds M_in1's drain at vcas - VGS, so
+the folding node, which follows vdd with vbpc,
+reaches the inputs only through this device (FC-7)} 300 -160 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/cap_cpara.sym} 640 -140 0 0 {name=C_d1 C=2f model=cparasitic spiceprefix=X}
+N 580 -170 640 -170 {lab=d1}
+N 640 -110 640 -100 {lab=vss}
+C {lab_pin.sym} 640 -100 0 1 {name=l26 lab=vss}
 C {lab_wire.sym} 290 -250 0 0 {name=l5 lab=f1}
 C {sg13g2_pr/cap_cpara.sym} 350 -200 0 0 {name=C_f1 C=5f model=cparasitic spiceprefix=X}
 T {C_f1: estimated
@@ -96,6 +111,32 @@ N 580 -40 700 -40 {lab=tail}
 N 700 -40 820 -40 {lab=tail}
 N 820 -80 820 -40 {lab=tail}
 C {lab_wire.sym} 650 -40 0 0 {name=l8 lab=tail}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 -300 0 0 {name=M_pb w=4u l=2u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
+C {lab_pin.sym} 660 -300 0 0 {name=l31 lab=vbp}
+N 700 -330 700 -350 {lab=vdd}
+C {lab_pin.sym} 700 -350 0 1 {name=l32 lab=vdd}
+N 700 -300 740 -300 {lab=vdd}
+C {lab_pin.sym} 740 -300 0 1 {name=l33 lab=vdd}
+N 700 -270 700 -160 {lab=vcas}
+C {lab_wire.sym} 700 -240 3 0 {name=l34 lab=vcas}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 -130 0 0 {name=M_cb w=1u l=4u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+N 660 -130 660 -160 {lab=vcas}
+N 660 -160 700 -160 {lab=vcas}
+N 700 -100 700 -40 {lab=tail}
+N 700 -130 740 -130 {lab=vss}
+C {lab_pin.sym} 740 -130 0 1 {name=l35 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 760 -240 0 0 {name=C_vc C=3f model=cparasitic spiceprefix=X}
+N 700 -270 760 -270 {lab=vcas}
+N 760 -210 760 -200 {lab=vss}
+C {lab_pin.sym} 760 -200 0 1 {name=l36 lab=vss}
+T {M_pb: one vbp unit, 5 uA into M_cb} 760 -330 0 0 0.18 0.18 {layer=8}
+T {M_cb: cascode gate diode on the tail, W/L 0.25 at 5 uA:
+it sits one VGS above the tail and about 0.4 V (0.38-0.58 V
+over the corners) more than the cascodes' VGS, so the inputs
+keep that much VDS and vcas follows the input common mode
+(vref = vdd/2) instead of vdd} 300 -60 0 0 0.16 0.16 {layer=8}
+T {C_vc: estimated
+wiring of vcas} 780 -250 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/cap_cpara.sym} 480 30 0 0 {name=C_t C=3f model=cparasitic spiceprefix=X}
 T {C_t: estimated
 wiring of the
@@ -103,9 +144,10 @@ tail node} 340 10 0 0 0.2 0.2 {layer=8}
 N 480 -40 480 0 {lab=tail}
 N 480 60 480 80 {lab=vss}
 C {lab_pin.sym} 480 80 0 0 {name=l9 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 40 0 0 {name=M_tail w=8u l=2u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-T {M_tail: 4 vbn units (w=2u l=2u, 5 uA
-each) = 20 uA, 10 uA a side} 520 120 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 40 0 0 {name=M_tail w=10u l=2u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+T {M_tail: 5 vbn units (w=2u l=2u, 5 uA
+each) = 25 uA: 5 uA from M_cb and
+10 uA for each input} 520 120 0 0 0.2 0.2 {layer=8}
 N 700 -40 700 10 {lab=tail}
 N 660 40 620 40 {lab=vbn}
 C {lab_pin.sym} 620 40 0 0 {name=l10 lab=vbn}
@@ -125,7 +167,25 @@ N 900 180 900 -110 {lab=inn}
 N 900 -110 860 -110 {lab=inn}
 N 1100 -250 960 -250 {lab=f2}
 N 960 -250 820 -250 {lab=f2}
-N 820 -250 820 -140 {lab=f2}
+N 820 -250 820 -230 {lab=f2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 -200 0 1 {name=M_ic2 w=16u l=1u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+N 820 -170 820 -140 {lab=d2}
+C {lab_wire.sym} 820 -155 3 0 {name=l27 lab=d2}
+N 820 -200 780 -200 {lab=vss}
+C {lab_pin.sym} 780 -200 0 0 {name=l28 lab=vss}
+C {lab_pin.sym} 860 -200 0 1 {name=l29 lab=vcas}
+T {M_ic2: input cascode of the
+summing-node side, matched to M_ic1:
+without it M_in2's gate-drain overlap
+(W = 40 um) joined inn to f2, which
+moved 98 mV with a 100 mV supply
+step and put 0.9 mV on V_d} 1240 -480 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/cap_cpara.sym} 940 -140 0 0 {name=C_d2 C=2f model=cparasitic spiceprefix=X}
+N 820 -170 940 -170 {lab=d2}
+N 940 -110 940 -100 {lab=vss}
+C {lab_pin.sym} 940 -100 0 0 {name=l30 lab=vss}
+T {C_d1, C_d2: estimated wiring
+of the cascode sources} 960 -150 0 0 0.18 0.18 {layer=8}
 C {lab_wire.sym} 1040 -250 0 0 {name=l13 lab=f2}
 C {sg13g2_pr/cap_cpara.sym} 960 -200 0 0 {name=C_f2 C=5f model=cparasitic spiceprefix=X}
 T {C_f2: estimated

@@ -169,8 +169,40 @@ order: holds, pixel, SC reset, phi1, phi2, bias.
 - **A 100 mV supply step between the phases moved V_d by 10.0 mV (tt).** Cause: the vbsf filter's
   resistors had their body capacitance to ground, so vbsf followed vdd only through the filter
   capacitors, and the four followers' loads changed current together between phi1 and phi2
-  (times 4 at V_d). Fix: the resistors on an n-well at vdd: 2.97 mV. The rest (OTA and
-  follower supply rejection) is not found yet; the aim of 1 mV stays open in signoff/pending.
+  (times 4 at V_d). Fix: the resistors on an n-well at vdd: 2.97 mV (schematic core), 4.27 mV
+  with the core extracted.
+- **The rest, by measurement (tt, core extracted).** Copies of the recovery bench with the step
+  in row 1, each node against a run without the step (diagnosis only: some copies held a bias
+  line with a bench source or stepped one block's supply alone): of 4.15 mV there, 2.17 mV came
+  from vbsf not following vdd (vdd - vbsf 0.54 mV short), 0.87 mV from the OTA, about 0.7 mV
+  from the drawn core's hold nodes (-0.17 to -0.19 mV per 100 mV through about 1.5 fF each of
+  wiring to nets that follow vdd and the sample switches' PMOS wells), about 0.2 mV from the
+  follower loads' channel-length modulation, 0.10 mV from the SC switches' wells and 0.10 mV
+  from the shifted control lines.
+- **Supply step, attempt 2: the OTA's folding nodes follow vdd** (-97.6 mV per 100 mV), and the
+  40 um input device's gate-drain overlap carried that onto the summing node: 0.9 mV at V_d.
+  Fix (fpd_ota): an NMOS cascode on each input (M_ic1, M_ic2, 16/1 um), their gate from a diode
+  M_cb on the tail fed 5 uA by one vbp unit, the tail 10/2 um; the OTA draws 45 uA (was 40).
+  3.34 mV at tt, 3.15 at ss_cold, 3.81 at ff_hot.
+- **Attempt 3: the start-up chain coupled the step into the reference.** The pull-up chain's
+  240 um^2 of gate on vbn tied vbn to nodes near vdd: a 100 mV step pulled vbn down 68 mV for
+  about 0.5 us, which reached the vbsf filter's input (57 mV) and leaked through the filter. A
+  1 pF capacitor from vbn to vss and from vbp to vdd barely helped. Fix (fpd_bias): the chain's
+  gates on vss (M_d's stays on vbn); the chain draws 25-41 nA once running. 2.26 mV at tt and
+  ss_cold, 2.56 at ff_hot.
+- **Attempt 4: M_n2's and M_n4's drains sit near vdd**, so their currents followed vdd (per
+  100 mV: vbn -0.85 mV, the filter's input -1.7 mV). Fix (fpd_bias): cascodes M_n2c (8/1 um) and
+  M_n4c (1/1 um) on vbnc; R_b 109 to 104 um to bring the reference back to 4.97 uA at tt, M_n4
+  1.0 to 1.1 um to keep vbsf within about 6 mV of its old level (M_n4's cascode alone raised it
+  by 20 mV). Cascoding M_p1 and M_n2 together found no operating point at ss_cold. 1.89 mV at tt,
+  1.94 at ss_cold, 2.05 at ff_hot (signoff sim recovery at each corner, core extracted); overload
+  0.108, 0.152, 0.042 mV; chain at tt 0.150 %, 0.387 mW; settling 0.1233 % and phase margin
+  87.0 deg at ss_cold; start-up 1.33 us at tt; model_match 2.11 mV. Still over the 1 mV aim: in
+  the row-1 copy (1.77 mV at tt) quiet hold nodes take 0.71 mV off and an ideal vbsf 0.66 mV,
+  both 0.48 mV left. Below 1 mV needs the drawn core's hold nodes shielded from vdd, vbsf and
+  the off sample and test lines and the sample switches' PMOS on a quiet well (about 1.1 mV
+  expected), and a vbsf filter capacitor 2-4 times larger (6700 um^2 per doubling) or cascoded
+  follower loads in the core: not made (signoff/pending).
 
 ## Level shifters
 
