@@ -5,8 +5,8 @@ fpd_bias start-up bench: startup.settle_us
 * beta multiplier's diode branch) stays within 5% of its value in an operating point forced on
 * by .nodeset (a separate .op before the transient). settle_us is the worst of the two ramps and
 * of the zero-state start below (design review of the first cut, FC-8). A reference that is not
-* within 5% at the end of either hold, or never leaves the zero state, gives no value, so the row
-* fails (DR-10).
+* within 5% at the end of a hold reads that hold's length, 60 us, a lower bound (printed as
+* such), so the row fails by its value (DR-10).
 * Also printed: iref_op_ua (the forced-on reference), settle1_us and settle2_us, von1_v and von2_v
 * (vdd when the reference first reaches 95% in each ramp), and the
 * start-up branch's current once started, startup_ua (|I| of the pull-up M_u8 plus M_st, at the
@@ -15,8 +15,10 @@ fpd_bias start-up bench: startup.settle_us
 * start-up device (seen on a copy without M_st), so the ramps alone cannot show that the start-up
 * works. A third run shows it: vdd steady at {vdd}, the initial operating point taken with vbn held
 * at 0 (.ic, the zero-current state), released at t = 0; zero_state_us is the time until the
-* reference current stays within 5% of the forced-on value (window 50 us). A reference that never
-* leaves that state voids the run (quit 1), so the row fails (DR-10).
+* reference current stays within 5% of the forced-on value (window 50 us). A reference that has not
+* left that state by the window's end reads 50 us, a lower bound (printed as such), so the row
+* fails by its value (DR-10): a start-up that does not work is a failed row, not a run that gave
+* no value.
 * vdd comes from the bench through 1 ohm; the outputs carry the loads of the bias block bench.
 .param vddb={vdd}
 vsup vs0 0 dc {vddb} pwl(0 0 100u {vddb} 160u {vddb} 161u 0 201u 0 301u {vddb} 361u {vddb})
@@ -78,25 +80,28 @@ meas tran isu find isut at=360u
 let i95 = 0.95*iref0
 meas tran von1 find v(vdd) when ir=i95 rise=1 from=0 to=160u
 meas tran von2 find v(vdd) when ir=i95 rise=1 from=201u to=361u
-if e1end < 0.05
-  if e2end < 0.05
-    let s1 = tl1 - 100u
-    let s2 = tl2 - 301u
-    if tl1 < 100u
-      let s1 = 0
-    end
-    if tl2 < 301u
-      let s2 = 0
-    end
-    let settle1_us = s1*1e6
-    let settle2_us = s2*1e6
-    echo "settle1_us = $&settle1_us"
-    echo "settle2_us = $&settle2_us"
-    set st1 = "$&settle1_us"
-    set st2 = "$&settle2_us"
-    set ramps_ok = 1
-  end
+let s1 = tl1 - 100u
+let s2 = tl2 - 301u
+if tl1 < 100u
+  let s1 = 0
 end
+if tl2 < 301u
+  let s2 = 0
+end
+if e1end ge 0.05
+  let s1 = 60u
+  echo "note: the reference is not within 5 % at the end of the first hold: settle1_us is at least the hold's 60 us"
+end
+if e2end ge 0.05
+  let s2 = 60u
+  echo "note: the reference is not within 5 % at the end of the second hold: settle2_us is at least the hold's 60 us"
+end
+let settle1_us = s1*1e6
+let settle2_us = s2*1e6
+echo "settle1_us = $&settle1_us"
+echo "settle2_us = $&settle2_us"
+set st1 = "$&settle1_us"
+set st2 = "$&settle2_us"
 if isu ge 0
   let startup_ua = isu*1e6
   let startup_pct = 100*isu/iref0
@@ -120,23 +125,20 @@ let badz = errz gt 0.05
 let tlz = vecmax(badz*time)
 let ezend = 1
 meas tran ezend find errz at=49.9u
-if ezend < 0.05
-  let zero_state_us = tlz*1e6
-  echo "zero_state_us = $&zero_state_us"
-  * the figure: the worst of the two ramps and the zero-state start, once all three have read
-  if $?ramps_ok
-    let settle_us = $st1
-    if $st2 > settle_us
-      let settle_us = $st2
-    end
-    if zero_state_us > settle_us
-      let settle_us = zero_state_us
-    end
-    echo "settle_us = $&settle_us"
-  end
-else
-  echo "error: the reference never leaves the zero-current state: the start-up does not work"
-  quit 1
+let zero_state_us = tlz*1e6
+if ezend ge 0.05
+  let zero_state_us = 50
+  echo "note: the reference has not left the zero-current state by the end of the 50 us window: zero_state_us is at least 50 us, the start-up does not work"
 end
+echo "zero_state_us = $&zero_state_us"
+* the figure: the worst of the two ramps and the zero-state start
+let settle_us = $st1
+if $st2 > settle_us
+  let settle_us = $st2
+end
+if zero_state_us > settle_us
+  let settle_us = zero_state_us
+end
+echo "settle_us = $&settle_us"
 .endc
 .end

@@ -36,7 +36,7 @@ datasheet is docs/datasheet.md. Read noise and the supply-step row are open (see
       ra       sa                 rb       sb
        \______\__ [fpd_scnet] __/________/                 C_A = C_B = 3 pF, C_f1 = C_f2 = 1.5 pF
                       |  inn / out
-                  [fpd_ota] (+ = vref)                     NMOS-input folded cascode, 40 uA
+                  [fpd_ota] (+ = vref)                     NMOS-input folded cascode, 45 uA
                       | colsel
                      vout (output line + next stage)
  [fpd_bias] constant-gm reference with start-up, filtered follower bias
@@ -154,7 +154,7 @@ last five are outside CI.
 | row period | 20 us (sample clock 10 MHz) | row readout uses 14 us |
 | hold capacitors | 1 pF (two 0.5 pF MIM units each) | |
 | SC capacitors | C_A = C_B = 3 pF, C_f1 = C_f2 = 1.5 pF | 1.5 pF MIM units; 3 pF MIM load at the OTA output |
-| OTA | 40 uA, 89.0 dB DC gain, gm 145 uA/V (tt) | sc_block bench, schematic (signoff sim, 6 pF SC capacitors) |
+| OTA | 44.0 uA, 89.7 dB DC gain, gm 143 uA/V (tt); 43.9 uA, 88.3 dB at ss_cold | sc_block bench, schematic (signoff sim, 2026-12-25, with the input cascodes of FC-7) |
 | power | 0.375 mW at tt | chain bench, run D (core extracted) |
 | real-number model | model/fpd_model.sv: V_d within 1.98 mV of the transistors at tt | model bench, run D (docs/model.md) |
 

@@ -144,8 +144,9 @@ and the SC stage, bias and shifters as schematics with estimated wire loads.
 Other figures of the design (not rows): column-to-output gain g_typ = 1.99683 (schematic, tt,
 `make gtyp`); the model's fit at tt g_d = 1.99604, g_s = 0.99841 from the bus, conversion 72.5 mV
 per fC at the bus (1.18 mV per pA over the 16.3 us integration), dark swing 44.5 mV (run M,
-docs/model.md); OTA 40 uA, 89.0 dB DC gain at tt (sc_block bench, schematic, with the 6 pF SC capacitors of
-noise attempt 3, since reverted); fpn sigma over 100 samples
+docs/model.md); OTA 44.0 uA, 89.7 dB DC gain, gm 143 uA/V at tt, 88.3 dB and a 0.56-2.13 V output range
+with 70 dB of gain at ss_cold (sc_block bench, schematic, `signoff sim` 2026-12-25, with the
+input cascodes of the supply-step mend); fpn sigma over 100 samples
 4.33, 4.10 and 4.23 mV at tt, ss_cold and ff_hot (make offset, docs/offset.md); the rules script
 on the core's GDS: LU.b worst 4.70 um against 20, no wide-metal spacing violation (run D).
 

@@ -296,6 +296,23 @@ order: holds, pixel, SC reset, phi1, phi2, bias.
   node, the looser floor is below what the bench reads: sample 1's full run reads V_d 1.649603 V
   with it and in run D alike, and sample 6 now reads an offset of -6.58 mV. The
   cause inside the circuit is still not found (signoff/pending, op_convergence).
+- **Operating point of rejection sample 2.** In run F (the first CI with the supply-step mends:
+  the OTA's input cascodes and the bias block's cascodes), rejection sample 2 at ss_cold found no
+  operating point (Newton, gmin and source stepping and the transient fallback all failed), so
+  the rejection row had 15 of its 16 values and the run failed. With vntol 10 uV in a copy of the
+  sample's deck, Newton and the steppings still fail but the 200 us transient fallback finds the
+  point, and the sample reads 47.42 dB; sample 7, the worst, reads 45.796 dB with it against
+  45.816 dB in run F (V_d within 2 uV). Fix: `.option vntol=1e-5` in benches/rejection.spice, as
+  in the fpn deck. The cause inside the circuit is not found (signoff/pending, op_convergence).
+- **The planted start-up fault was not caught in run F.** With the bias block's cascodes, the
+  planted slip (M_st's drain on its own gate net) leaves the reference in its zero-current state
+  at tt and ss_cold, and the start-up bench then quit without a value: signoff's faults check
+  counts only a row that goes from met to missed, and a run that gave no value is neither. A
+  start-up that does not work is the plainest miss of the row, so the bench now reads a lower
+  bound where it used to give no value: the hold's 60 us when the reference is not within 5 % at
+  the end of a hold after a ramp, the window's 50 us when it has not left the zero-current state,
+  each printed with a note. With the slip: 50 us at tt, 60 us at ss_cold, 29.2 us at ff_hot
+  (signoff sim startup on a patched copy); without it 1.33 us at tt, as before.
 - **Two of 100 fpn samples at tt found no operating point** (samples 20 and 66 of make offset's
   100-sample run, before the abstol setting above): the same failure as the previous item;
   sample 20 converges with abstol 1e-10, sample 66 was not rerun.

@@ -45,6 +45,7 @@ samples of each bench at each corner, outside CI); what ran is:
 | O4 | fpn, 6 samples of another draw (seeds 10001-10006) at ss_cold and ff_hot | `signoff sim CONFIG fpn --samples 6 --seed 1 --corner ss_cold,ff_hot -j 3` | 2026-12-24 17:07-17:17 |
 | O5 | fpn, 100 samples at ss_cold, on commit 8bc0656 (abstol 1e-10, 200 us fallback) | `make offset-fpn OFFSET_CORNERS=ss_cold OFFSET_J=8` | 2026-12-24 18:12-18:48 |
 | O6 | fpn, 100 samples at ff_hot, the same configuration | `make offset-fpn OFFSET_CORNERS=ff_hot OFFSET_J=8` | 2026-12-24 18:54-19:28 |
+| O7 | testmode, samples 1-9 at ss_cold, then at ff_hot, on the design of commits 179fe1a to aba0be7 (the bench clock from the digital oscillator; the OTA and bias block before their supply-step mends of 53861e7) | `make offset-testmode OFFSET_CORNERS="ss_cold ff_hot" OFFSET_TM_SAMPLES=9 OFFSET_J=2` | 2026-12-25 05:48-06:47 |
 
 CONFIG holds signoff/foypd.toml's cells, [spice] options and fpn bench. O1 ran before
 signoff/foypd.toml gave ngspice's transient operating-point fallback 200 us (its optran line); O2,
@@ -125,6 +126,15 @@ same seed):
 | corner | testmode samples | \|offset_a\| <= 10 mV | \|offset_b\| <= 10 mV | \|both\| <= 10 mV | all three | mean, sigma offset_a (mV) | mean, sigma offset_b (mV) | mean, sigma both (mV) | nearest the limit | run |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 9 (1-9) | 9/9 | 9/9 | 9/9 | 9/9 | 1.05, 3.43 | -3.08, 3.45 | 0.08, 3.53 | -7.22 mV (offset_b, sample 7) | O2 |
+| ss_cold | 8 (1-9; 8 found no operating point) | 8/8 | 8/8 | 8/8 | 8/8 | -1.32, 3.38 | -3.23, 3.40 | -2.17, 3.41 | -8.32 mV (offset_b, sample 7) | O7 |
+| ff_hot | 9 (1-9) | 9/9 | 9/9 | 9/9 | 9/9 | -1.00, 3.89 | -3.27, 3.90 | -2.31, 3.89 | -9.71 mV (offset_b, sample 7) | O7 |
+
+The ss_cold and ff_hot rows are read from O7's post.log files (offset_a_mv, offset_b_mv, both_mv),
+not through tools/offset.py, which pairs each testmode sample with an fpn sample of the same seed
+and O7 has no fpn runs beside it (O3's are of an earlier commit); their means and sigmas are of the
+samples shown (n - 1). Sample 8 at ss_cold found no operating point (Newton, gmin and source
+stepping and the transient fallback: signoff/pending, op_convergence). Seed 7 is the worst at every
+corner; at ff_hot its offset_b, -9.71 mV, sits 0.29 mV inside the limit.
 
 Sample by sample, both_mv (both buses stepped together) equals fpn's offset less its pixels' part
 plus 0.80 mV (correlation 0.9996 over the 9 seeds, residual sigma 0.13 mV; with the pixels' part
@@ -151,6 +161,6 @@ contributor to blame would be the followers (2.9-3.2 mV of the total at every co
 ff_hot over seeds 1-9) is the one that the estimate does not hold at all; the rest (OTA) is
 1.5-2.3 mV.
 
-Not run: testmode at
-tt beyond seed 9 and at ss_cold and ff_hot at all; samples 20 and 66 at tt again with the 200 us
-fallback.
+Not run: testmode beyond seed 9 at any corner (the make target's 100 seeds); testmode on the
+OTA and bias block of the supply-step mends (commit 53861e7 and later); samples 20 and 66 at tt
+again with the 200 us fallback.
