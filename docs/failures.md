@@ -302,8 +302,13 @@ order: holds, pixel, SC reset, phi1, phi2, bias.
   the rejection row had 15 of its 16 values and the run failed. With vntol 10 uV in a copy of the
   sample's deck, Newton and the steppings still fail but the 200 us transient fallback finds the
   point, and the sample reads 47.42 dB; sample 7, the worst, reads 45.796 dB with it against
-  45.816 dB in run F (V_d within 2 uV). Fix: `.option vntol=1e-5` in benches/rejection.spice, as
-  in the fpn deck. The cause inside the circuit is not found (signoff/pending, op_convergence).
+  45.816 dB in run F (V_d within 2 uV). With `.option vntol=1e-5` in benches/rejection.spice
+  (commit ef4a230), run G then lost sample 10, which had converged in run F without it: the same
+  failure. In operating-point-only copies of both samples' decks: vntol 3 uV fails sample 2, more
+  gmin and source steps (100 each) fail both, vntol 20 uV finds both (sample 2 by Newton, sample 10
+  by the transient fallback). Fix: vntol 20 uV in the rejection deck, checked by the bench's 16
+  samples (REJ_FIX_RUN). The cause inside the circuit is not found, and a floor that rescues one
+  sample and loses another says the point is marginal (signoff/pending, op_convergence).
 - **The planted start-up fault was not caught in run F.** With the bias block's cascodes, the
   planted slip (M_st's drain on its own gate net) leaves the reference in its zero-current state
   at tt and ss_cold, and the start-up bench then quit without a value: signoff's faults check

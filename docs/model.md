@@ -67,7 +67,8 @@ datasheet); and test-mode gain errors (the bus follows vtest exactly).
 Run N (`signoff sim` of the model bench at tt, 2026-12-25 06:06-06:16 UTC, core extracted, the
 rest schematic; the bench clock from the digital oscillator, docs/failures.md, "CI time"): a3
 -0.001444 1/V^2, c2 -0.460 mV/fC^2, d0 44.47 mV, the other parameters as above to the digits shown;
-noise_uv 473.51 uV; err_mv 1.95 mV (frame 3).
+noise_uv 473.51 uV; err_mv 1.95 mV (frame 3). In CI runs F and G (the OTA's input cascodes and
+the bias block's cascodes of the supply-step mend in): noise_uv 474.34 uV, err_mv 2.05 mV.
 
 ## Records on the model (outside CI)
 
