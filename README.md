@@ -24,7 +24,8 @@ schematic. A real-number SystemVerilog model (model/fpd_model.sv) takes its para
 runs that CI makes at typical and meets the transistors within 5 mV; the sequencer has a
 self-checking bench around the model and goes through the kit's stock OpenROAD flow. The
 datasheet is docs/datasheet.md. Read noise (521-552 uV against 450) and the supply-step row (2.0 mV
-against a 1 mV aim) are open (see Open items).
+against a 1 mV aim) are open, and CI fails on the rejection row, one of whose 16 mismatch samples
+finds no operating point at ss_cold since the supply-step mends (see Open items).
 
 ## Block diagram
 
@@ -61,11 +62,13 @@ worst 4.70 um, no wide-metal spacing violation), `signoff run signoff/core.toml`
 operating point, and the planted start-up slip was not caught (the start-up bench gave no value
 where the reference never started). Both were mended in commit ef4a230 (docs/failures.md,
 "Operating point of rejection sample 2" and "The planted start-up fault was not caught in run F").
-Run G is `.ci/run` on a clean clone of ef4a230, 2026-12-25 08:11-RUN_G_END: RUN_G_RESULT. The
+Run G is `.ci/run` on a clean clone of ef4a230, 2026-12-25 08:11-09:26, 75 minutes (beside other runs of its own on the machine): 268 unit tests passed, the rules script met, `signoff run signoff/core.toml` SIGNOFF PASS, `signoff run signoff/foypd.toml` SIGNOFF FAIL on one item outside the open list: rejection sample 10 at ss_cold found no operating point with the deck's vntol of 10 uV (it had converged in run F without it); every other row read as in run F, and all four planted faults were caught. The
 rejection deck's vntol was then raised to 20 uV (docs/failures.md, "Operating point of rejection
-sample 2"), and the rejection bench alone was run again on that deck, all 16 samples at ss_cold
-(run H: `signoff sim signoff/foypd.toml rejection --corner ss_cold`, 2026-12-25, core extracted);
-**no clean-clone CI has run on that last commit**. The table gives runs F and G's figures (they read
+sample 2"), and the rejection bench alone was run again on that deck, 16 samples at ss_cold
+(run H: `signoff sim signoff/foypd.toml rejection --corner ss_cold`, 2026-12-25, core extracted):
+sample 13 found no operating point there, so **the rejection row has 15 of its 16 values and
+`signoff run signoff/foypd.toml` fails on it** (signoff/pending, rejection_op); no clean-clone CI
+has run on that last commit. The table gives runs F and G's figures (they read
 the same) and run H's for rejection. Model, logic and flow rows come from their own views (model,
 RTL, routed block), not from a netlist.
 
@@ -75,8 +78,8 @@ RTL, routed block), not from a netlist.
 | main: chain error, every corner | <= 3 % | 0.151 % | 0.472 % | 2.53 % | ss_cold | met | core extracted | F, G |
 | power per column pair | <= 1 mW | 0.387 mW | 0.387 mW | 0.613 mW | tt | met | core extracted | F, G |
 | lin_range at 2.7 V | >= 0.35 V | 0.494 V | 0.469 V | 0.119 V | ff_hot at 2.7 V (0.500 ss_cold) | met | core extracted | F, G |
-| rejection (worst of 16) | >= 40 dB | | REJ_WORST dB | REJ_MARGIN dB | ss_cold, sample REJ_SAMPLE | met | core extracted | H |
-| rejection, stretch | >= 50 dB | | REJ_WORST dB | REJ_STRETCH dB | ss_cold, sample REJ_SAMPLE | not met (stretch, gates nothing) | core extracted | H |
+| rejection (worst of 16) | >= 40 dB | | 45.8 dB (15 of 16) | 5.8 dB | ss_cold, sample 7 | **not judged**: sample 13 finds no operating point (15 samples from 45.8 to 60.0 dB) | core extracted | H |
+| rejection, stretch | >= 50 dB | | 45.8 dB (15 of 16) | -4.2 dB | ss_cold, sample 7 | not met (stretch, gates nothing) | core extracted | H |
 | fpn_offset (sigma of 32) | <= 10 mV | 3.78 mV | 3.78 mV | 6.22 mV | tt (32 samples, -7.60 to +10.08 mV) | met | core extracted | F, G |
 | settling 2 us after shs | <= 0.2 % | | 0.123 % | 0.077 % | ss_cold | met | core extracted | F, G |
 | core_settling (the core alone) | <= 0.2 % | | 0.120 % | 0.080 % | ss_cold | met | extracted | F, G |
@@ -102,7 +105,7 @@ RTL, routed block), not from a netlist.
 Offset over 100 samples at each corner (sigma 4.33, 4.10 and 4.23 mV at tt, ss_cold, ff_hot,
 before the supply-step mends) and the test-mode yield over seeds 1-9 at each corner (9 of 9, 8 of
 8 and 9 of 9 within 10 mV): docs/offset.md. The crossings of the specification's ranges (outside CI): docs/crossings.md.
-Planted faults, each a patch applied to a copy, all four caught in run G: FAULTS_G
+Planted faults, each a patch applied to a copy, all four caught in run G: the bias start-up slip (foypd.toml) misses bias_startup (50 us at tt and 60 us at ss_cold, the windows' lengths where the reference never starts, 29.2 us at ff_hot, against 10); C_B's second unit left off the summing node (foypd.toml) misses model_match (252.5 mV against 5); pcf2 ending a tick early (foypd.toml) fails logic_bench (26 failed checks); and the n-tap slip of the core's substrate ties (core.toml) fails the kit's LU.b.
 
 ![vout over three frames at tt](docs/chain_tt.png)
 
@@ -232,7 +235,9 @@ The runs' own wall times add up to about six and a half hours.
 
 ## Open items
 
-`signoff/pending` lists every open item with its reason; CI prints it. In short: read noise
+`signoff/pending` lists every open item with its reason; CI prints it. In short: the rejection
+row's operating point at ss_cold (one seed in sixteen finds none since the supply-step mends, so
+the row has 15 of its 16 values and CI fails on it); read noise
 (three recorded attempts in docs/failures.md; 521 uV at tt and 552 uV at ff_hot, 85 C, against
 450, core extracted, measured in CI); the supply-step row (the project's own), 2.0 mV against
 its 1 mV aim after four recorded attempts, the rest in the drawn core; the misses found at the

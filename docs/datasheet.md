@@ -118,8 +118,8 @@ and the SC stage, bias and shifters as schematics with estimated wire loads.
 | main | chain error at every corner | <= 3 % | 0.151 % | 0.472 % | ss_cold | core extracted | met | F, G |
 | power | power per column pair | <= 1 mW | 0.387 mW | 0.387 mW | tt | core extracted | met | F, G |
 | lin_range | bus swing over which the difference's INL stays within 1 %, at 2.7 V | >= 0.35 V | 0.494 V | 0.469 V | ff_hot at 2.7 V | core extracted | met | F, G |
-| rejection | common-background rejection below the differential gain, worst of 16 mismatch samples | >= 40 dB | | REJ_WORST dB | ss_cold, sample REJ_SAMPLE (16 from REJ_WORST to REJ_BEST dB) | core extracted | met | H |
-| rejection_stretch | the same, stretch | >= 50 dB | | REJ_WORST dB | ss_cold, sample REJ_SAMPLE | core extracted | not met (stretch) | H |
+| rejection | common-background rejection below the differential gain, worst of 16 mismatch samples | >= 40 dB | | 45.8 dB | ss_cold, sample 7 (15 of 16 from 45.8 to 60.0 dB) | core extracted | **not judged**: sample 13 finds no operating point | H |
+| rejection_stretch | the same, stretch | >= 50 dB | | 45.8 dB | ss_cold, sample 7 | core extracted | not met (stretch) | H |
 | fpn_offset | offset of the difference output before trim, sigma of 32 mismatch samples | <= 10 mV | 3.78 mV | 3.78 mV | tt (32 samples, from -7.60 to +10.08 mV) | core extracted | met | F, G |
 | settling | settling error 2 us after sample-signal | <= 0.2 % | | 0.123 % | ss_cold | core extracted | met | F, G |
 | core_settling | the signal hold of the drawn core alone, 2 us after sample-signal | <= 0.2 % | | 0.120 % | ss_cold | extracted | met | F, G |
@@ -161,7 +161,7 @@ the figures its bench printed; the view is that of the run (core extracted, the 
 |---|---|---|
 | ![V_d and V_s against the light](datasheet/vd_vs_light.png) | V_d and V_s against the difference and the common level of the two buses' swings (the light as the column reads it) | linearity at 2.7 V, each corner (run G) |
 | ![INL at 2.7 V](datasheet/inl.png) | best-fit-line INL of V_d over each half's linear range, against the 1 % bound | linearity at 2.7 V, each corner (run G) |
-| ![rejection over the mismatch samples](datasheet/rejection.png) | rejection of each of the 16 mismatch samples against the 40 dB row and the 50 dB stretch | rejection, ss_cold (run H) |
+| ![rejection over the mismatch samples](datasheet/rejection.png) | rejection of each of the 16 mismatch samples against the 40 dB row and the 50 dB stretch | rejection, ss_cold (run E, before the supply-step mends: not redrawn, run H has 15 of 16 samples) |
 | ![offset histogram](datasheet/offset_hist.png) | V_d - vref of each of the 32 dark mismatch samples | fpn, tt (run G) |
 | ![OTA loop gain](datasheet/ota_loop.png) | the OTA's loop gain and phase in each state (Tian's probe) | stability, each corner (run G) |
 | ![settling of the hold](datasheet/hold_settling.png) | the signal hold after sample-signal rises, against its final value, with the 0.2 % band | core_settling, ss_cold, the drawn core extracted (run G); the step near 16.5 us is the next row's signal-hold preset (shs, ticks 1-6) |
@@ -191,6 +191,10 @@ bench's model_params.args), and +noise_uv and +seed for a noisy run.
 
 Each is a row of signoff/pending, which CI prints, with its figure and reason.
 
+- **Rejection's operating point** (row rejection): since the supply-step mends one mismatch seed in
+  sixteen at ss_cold finds no operating point in the rejection deck (which one depends on ngspice's
+  vntol), so the row is judged on 15 of its 16 samples (45.8-60.0 dB against 40) and CI fails on
+  it (signoff/pending, rejection_op).
 - **Read noise** (row noise): missed after three recorded attempts; 521 uV rms at tt and 552 uV
   at ff_hot, 85 C (estimate, core extracted, runs F and G) against 450. The two terms at the floor
   of kT/C (the 1 pF holds and the bus sampling) take 434 uV (root sum) of the 450 at tt; larger holds or

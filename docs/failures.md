@@ -306,9 +306,13 @@ order: holds, pixel, SC reset, phi1, phi2, bias.
   (commit ef4a230), run G then lost sample 10, which had converged in run F without it: the same
   failure. In operating-point-only copies of both samples' decks: vntol 3 uV fails sample 2, more
   gmin and source steps (100 each) fail both, vntol 20 uV finds both (sample 2 by Newton, sample 10
-  by the transient fallback). Fix: vntol 20 uV in the rejection deck, checked by the bench's 16
-  samples (REJ_FIX_RUN). The cause inside the circuit is not found, and a floor that rescues one
-  sample and loses another says the point is marginal (signoff/pending, op_convergence).
+  by the transient fallback). With vntol 20 uV in the rejection deck, the bench's 16 samples
+  (run H of the README) lost sample 13 instead (15 of 16 with a value, the worst 45.81 dB,
+  sample 7); operating-point-only copies of samples 2, 10 and 13 at vntol 15, 30 and 50 uV find
+  no floor that serves all three. Not mended: since the supply-step mends, the operating point of
+  the rejection deck at ss_cold is marginal for about one seed in sixteen whatever the floor, and
+  the rejection row gets 15 of its 16 values, so `signoff run signoff/foypd.toml` fails on it
+  (signoff/pending, rejection_op and op_convergence).
 - **The planted start-up fault was not caught in run F.** With the bias block's cascodes, the
   planted slip (M_st's drain on its own gate net) leaves the reference in its zero-current state
   at tt and ss_cold, and the start-up bench then quit without a value: signoff's faults check

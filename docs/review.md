@@ -17,7 +17,7 @@ the first cut's CI run, schematic; run B, and runs C, D and E (CI), this design 
 | DR-7 | disturbances common to the followers were amplified by 4 | fpd_bias filters vbsf (2 Mohm, 10 pF: 8 kHz); the noise bench's n_bias_uv term | n_bias_uv 52-71 uV at 85 C (signoff sim noise at each corner) against its 60 uV budget line |
 | DR-8 | a wrong gain or polarity would pass | `make gtyp` fails outside 1.80-2.00; tests/test_gtyp.py regenerates g_typ at tt and fails beyond 0.2 %, and rejects 1.46 and -1.95; chain.err_pct also holds the SC stage to gains 2 and 1 from the follower outputs; tests/test_measure.py catches a factor of 2 in g_typ and a turned sign | g_typ = 1.99683 (schematic, tt, make gtyp); CI regenerates it |
 | DR-9 | test-mode gain had no budget | test levels 0.70/0.50 V, sinks off on the driven bus; testmode bench at every corner | gains within 1.15 % of g_typ and offsets within 2.67 mV at every corner (run B, core extracted) |
-| DR-10 | the start-up row could not fail | startup bench: reference from an operating point forced on by .nodeset, two 100 us ramps, and a third run from the zero-current state at steady vdd; a reference that never starts (or is not settled at a hold's end) reads the window's length, a lower bound, so the row fails by its value (a copy without the start-up device was seen to start on the ramps alone); settle_us is the worst of the three (FC-8); the planted fault tests/faults/bias_startup_drain.patch (the start-up injector's drain on its own gate net, a [[fault]] of signoff/foypd.toml) must fail the row | settle_us at most 2.56 us (ss_cold; 2.10 tt, 1.07 ff_hot), the zero-state start (run B); the planted slip reads 20.24 us at ss_cold, 10.28 us at tt and 6.82 us at ff_hot while both ramps read 0 us (its faults check, schematic bias); since run F the planted slip leaves the reference off at tt and ss_cold with the bias block's cascodes: 50 us at tt, 60 us at ss_cold, 29.2 us at ff_hot (signoff sim startup on a patched copy; caught in run G's faults check: FAULT_BIAS_G) |
+| DR-10 | the start-up row could not fail | startup bench: reference from an operating point forced on by .nodeset, two 100 us ramps, and a third run from the zero-current state at steady vdd; a reference that never starts (or is not settled at a hold's end) reads the window's length, a lower bound, so the row fails by its value (a copy without the start-up device was seen to start on the ramps alone); settle_us is the worst of the three (FC-8); the planted fault tests/faults/bias_startup_drain.patch (the start-up injector's drain on its own gate net, a [[fault]] of signoff/foypd.toml) must fail the row | settle_us at most 2.56 us (ss_cold; 2.10 tt, 1.07 ff_hot), the zero-state start (run B); the planted slip reads 20.24 us at ss_cold, 10.28 us at tt and 6.82 us at ff_hot while both ramps read 0 us (its faults check, schematic bias); since run F the planted slip leaves the reference off at tt and ss_cold with the bias block's cascodes: 50 us at tt, 60 us at ss_cold, 29.2 us at ff_hot (signoff sim startup on a patched copy; caught in run G's faults check: 50, 60 and 29.2 us) |
 | DR-11 | oxides above their 3.3 V rating | rst and tx driven by fpd_lsh (cascoded from vrd, PMOS cascodes at vddd); benches/ls_block.spice prints the largest VGS, VGD and VGB of both shifters at each corner; `make oxide` prints every device's over a chain run at ff_hot | fpd_lsh with all supplies up: at most 2.30 V at ff_hot, 2.41 V at tt, 2.52 V at ss_cold (ls_block, schematic); 3.6 V on its PMOS cascodes only while vrg is up and vddd absent. make oxide (ff_hot, the shifters schematic): 148 of 341 devices over 3.3 V, none in fpd_lsh, all at vdd = 3.6 V or over by VGB only with the channel inverted (docs/oxide.md). Open in signoff/pending |
 | DR-12 | the stability bench had no DC point | stability bench: operating point from the reset state with a bench-only 1 Gohm DC path, printed as dcpath_hz and dcpath_dec; the deck fails below 3 decades; a known-answer loop checks the probe arithmetic | 4.8 decades at tt (run A); pm_deg at least 84.2 deg at every corner (run B) |
 | DR-13 | the CI time estimate left out most of the extra runs | the README's table of measured bench times | run A took 38 minutes on 8 cores (aim 30); run D 87 minutes; run F 63 minutes after the bench clock lost its breakpoints (a third fewer time points in every chain bench; docs/failures.md, "CI time"), its three linearity runs 26-29 minutes each: open (signoff/pending, ci_time) |
