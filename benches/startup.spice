@@ -19,7 +19,9 @@ fpd_bias start-up bench: startup.settle_us
 * left that state by the window's end reads 50 us, a lower bound (printed as such), so the row
 * fails by its value (DR-10): a start-up that does not work is a failed row, not a run that gave
 * no value.
-* vdd comes from the bench through 1 ohm; the outputs carry the loads of the bias block bench.
+* vdd comes from the bench through 1 ohm; the outputs carry the column sinks and fpd_hold's follower
+* loads, and on vbn/vbnc/vbp/vbpc one 2/2 um NMOS and one 4/2 um PMOS pair under cascodes (the first
+* cut's OTA units), not the fpd_ota buffer that the bias block bench now loads them with
 .param vddb={vdd}
 vsup vs0 0 dc {vddb} pwl(0 0 100u {vddb} 160u {vddb} 161u 0 201u 0 301u {vddb} 361u {vddb})
 rsup vs0 vdd 1
