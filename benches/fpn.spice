@@ -11,15 +11,7 @@ FOYPD fixed-pattern offset bench: both pixels dark
 .include $ROOT/benches/inc/env.spice
 ipa pd_a 0 0
 ipb pd_b 0 0
-* The photodiodes start as after a photodiode reset, at vrd (2.0 V), as in an array that was
-* running; from the all-off operating point they would start near 0 V, a full well.
-.ic v(pd_a)=2.0 v(pd_b)=2.0
-* vntol 10 uV (ngspice's default 1 uV): mismatch sample 6 at tt found no operating point with the
-* .ic above (Newton, gmin and source stepping and the transient fallback all failed, every node NaN;
-* the same sample converges without the .ic); with 10 uV all 32 of CI's samples converge without
-* the fallback. Beside reltol 1e-4 (100 uV on a 1 V node) the looser floor moves no figure read
-* here (docs/failures.md, "Operating point of fpn sample 6").
-.option vntol=1e-5
+.include $ROOT/benches/inc/pixel_ic.spice
 vtsrc vt0 0 0
 xdrv vddd 0 c_rst c_tx c_sel c_shr c_shs c_tsta c_tstb c_prst c_par c_pas c_pbr c_pbs c_pcf2
 + c_colsel vld_d vld_s fpd_drive

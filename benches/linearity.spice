@@ -51,9 +51,7 @@ ipb pd_b 0 pwl(0 0p
 + {t0+17*trow+73*tk} 300p {t0+17*trow+73*tk+1n} 350p
 + {t0+18*trow+73*tk} 350p {t0+18*trow+73*tk+1n} 400p
 + {t0+19*trow+73*tk} 400p {t0+19*trow+73*tk+1n} 450p)
-* The photodiodes start as after a photodiode reset, at vrd (2.0 V), as in an array that was
-* running; from the all-off operating point they would start near 0 V, a full well.
-.ic v(pd_a)=2.0 v(pd_b)=2.0
+.include $ROOT/benches/inc/pixel_ic.spice
 vtsrc vt0 0 0
 xdrv vddd 0 c_rst c_tx c_sel c_shr c_shs c_tsta c_tstb c_prst c_par c_pas c_pbr c_pbs c_pcf2
 + c_colsel vld_d vld_s fpd_drive

@@ -22,9 +22,7 @@ FOYPD recovery bench: a row after an overload, and a supply step between the two
 ipa pd_a 0 pwl(0 200p {t0+trow+73*tk} 200p {t0+trow+73*tk+1n} 3n
 + {t0+2*trow+73*tk} 3n {t0+2*trow+73*tk+1n} 200p)
 ipb pd_b 0 100p
-* The photodiodes start as after a photodiode reset, at vrd (2.0 V), as in an array that was
-* running; from the all-off operating point they would start near 0 V, a full well.
-.ic v(pd_a)=2.0 v(pd_b)=2.0
+.include $ROOT/benches/inc/pixel_ic.spice
 vtsrc vt0 0 0
 * the supply step while frame 4 is read (row 4): 100 mA into vdd's 1 ohm source resistance
 .param tsd = {t0+4*trow+86.5*tk} tsu = {t0+4*trow+140*tk}

@@ -18,16 +18,7 @@ ipb pd_b 0 pwl(0 0p
 + {t0+1*trow+73*tk} 0p {t0+1*trow+73*tk+1n} 150p
 + {t0+2*trow+73*tk} 150p {t0+2*trow+73*tk+1n} 300p
 + {t0+3*trow+73*tk} 300p {t0+3*trow+73*tk+1n} 0p)
-* The photodiodes start as after a photodiode reset, at vrd (2.0 V), as in an array that was
-* running; from the all-off operating point they would start near 0 V, a full well.
-.ic v(pd_a)=2.0 v(pd_b)=2.0
-* vntol 20 uV (ngspice's default 1 uV): with the OTA's input cascodes and the bias block's
-* cascodes (supply-step mend), mismatch sample 2 at ss_cold found no operating point (Newton, gmin
-* and source stepping and the transient fallback all failed); with 10 uV sample 2 converged but
-* sample 10 failed the same way; with 20 uV both find it (sample 2 by Newton, sample 10 by the
-* transient fallback). Beside reltol 1e-4 (150 uV on a 1.5 V node) the looser floor is below what
-* the bench reads (docs/failures.md, "Operating point of rejection sample 2").
-.option vntol=2e-5
+.include $ROOT/benches/inc/pixel_ic.spice
 vtsrc vt0 0 0
 xdrv vddd 0 c_rst c_tx c_sel c_shr c_shs c_tsta c_tstb c_prst c_par c_pas c_pbr c_pbs c_pcf2
 + c_colsel vld_d vld_s fpd_drive

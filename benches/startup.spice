@@ -20,8 +20,8 @@ fpd_bias start-up bench: startup.settle_us
 * fails by its value (DR-10): a start-up that does not work is a failed row, not a run that gave
 * no value.
 * vdd comes from the bench through 1 ohm; the outputs carry the column sinks and fpd_hold's follower
-* loads, and on vbn/vbnc/vbp/vbpc one 2/2 um NMOS and one 4/2 um PMOS pair under cascodes (the first
-* cut's OTA units), not the fpd_ota buffer that the bias block bench now loads them with
+* loads, and vbn/vbnc/vbp/vbpc the OTA itself (fpd_ota, schematic) as a unity-gain buffer at half
+* the supply, as in the bias block bench, so that the start-up charges the lines it biases
 .param vddb={vdd}
 vsup vs0 0 dc {vddb} pwl(0 0 100u {vddb} 160u {vddb} 161u 0 201u 0 301u {vddb} 361u {vddb})
 rsup vs0 vdd 1
@@ -35,12 +35,10 @@ xl4 fo vbsf vdd vdd sg13_hv_pmos w=16u l=4u
 xl5 fo vbsf vdd vdd sg13_hv_pmos w=16u l=4u
 xl6 fo vbsf vdd vdd sg13_hv_pmos w=16u l=4u
 rfo fo 0 40k
-xl7 no vbnc ns 0 sg13_hv_nmos w=2u l=2u
-xl8 ns vbn 0 0 sg13_hv_nmos w=2u l=2u
-rno vdd no 200k
-xl9 po vbpc ps vdd sg13_hv_pmos w=4u l=2u
-xl10 ps vbp vdd vdd sg13_hv_pmos w=4u l=2u
-rpo po 0 200k
+* the OTA as a unity-gain buffer, its input at half the ramping supply (100k/100k divider)
+rrf1 vdd rf 100k
+rrf2 rf 0 100k
+xo rf oo oo vbn vbnc vbp vbpc vdd 0 fpd_ota
 .nodeset v(vbn)=0.9 v(xb.y)=0
 * vbn at 0 is the zero-current state: the ramps start from it anyway (uic), and the third run below
 * holds it there in its initial operating point
@@ -80,8 +78,16 @@ meas tran e2end find err at=360.9u
 let isut = abs(@n.xb.xm_u8.nsg13_hv_pmos[ids]) + abs(@n.xb.xm_st.nsg13_hv_nmos[ids])
 meas tran isu find isut at=360u
 let i95 = 0.95*iref0
-meas tran von1 find v(vdd) when ir=i95 rise=1 from=0 to=160u
-meas tran von2 find v(vdd) when ir=i95 rise=1 from=201u to=361u
+* vdd at the first 95 % crossing, measured only where the reference gets there (a start-up that
+* fails never does, and a meas that finds nothing is an error that would hide the figure)
+let irw1 = vecmax(ir*(time le 160u))
+let irw2 = vecmax(ir*(time ge 201u))
+if irw1 ge i95
+  meas tran von1 find v(vdd) when ir=i95 rise=1 from=0 to=160u
+end
+if irw2 ge i95
+  meas tran von2 find v(vdd) when ir=i95 rise=1 from=201u to=361u
+end
 let s1 = tl1 - 100u
 let s2 = tl2 - 301u
 if tl1 < 100u

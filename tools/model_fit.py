@@ -65,9 +65,19 @@ SC_FRAMES = [(0.36, 0.0), (0.0, 0.36), (0.24, 0.06), (0.06, 0.24), (0.12, 0.0), 
 SC_TROW = 14.2e-6             # 142 ticks: the row table's 141 and one idle tick
 R_FOLLOWER = "2k"             # a follower's output impedance (as the SC block bench)
 T0 = 1.051e-6                 # tick 0 of row 0, the first row after reset (benches/inc/seq_drive)
-# the photodiodes start as after a photodiode reset, at vrd, as in benches/chain.spice, so that
-# row 1 already reads its frame; row 0 follows reset and is not read
-PD_IC = ".ic v(pd_a)=2.0 v(pd_b)=2.0"
+
+
+def pixel_ic(core):
+    """The pixel pair's start as in the chain benches (benches/inc/pixel_ic.spice: photodiodes
+    and floating diffusions at vrd, as after a photodiode reset), so that row 1 already reads its
+    frame; row 0 follows reset and is not read. core: the core instance's path in this deck."""
+    f = ROOT / "benches/inc/pixel_ic.spice"
+    if not f.is_file():
+        raise FitError("benches/inc/pixel_ic.spice is missing")
+    text = f.read_text()
+    if "xdut.xcore." not in text:
+        raise FitError("benches/inc/pixel_ic.spice names no xdut.xcore. node")
+    return text.replace("xdut.xcore.", core + ".")
 
 
 class FitError(Exception):
@@ -247,7 +257,7 @@ xcol_a col_a 0 cparasitic C=1.5p
 xcol_b col_b 0 cparasitic C=1.5p
 ipa pd_a 0 {pwl_frames(CORE_FRAMES, 0, t0, trow)}
 ipb pd_b 0 {pwl_frames(CORE_FRAMES, 1, t0, trow)}
-{PD_IC}
+{pixel_ic("xcore")}
 * the row and column lines as fpd_top drives them (shifters and wire loads)
 xls_rst c_rst rst vddd vrg vrd 0 fpd_lsh
 xls_tx c_tx tx vddd vrg vrd 0 fpd_lsh
@@ -378,7 +388,7 @@ def chain_deck(env):
     lines.append(f"""vtsrc vt0 0 0
 ipa pd_a 0 {pwl_frames(FRAMES, 0, t0, trow)}
 ipb pd_b 0 {pwl_frames(FRAMES, 1, t0, trow)}
-{PD_IC}
+{pixel_ic("xdut.xcore")}
 xdrv vddd 0 c_rst c_tx c_sel c_shr c_shs c_tsta c_tstb c_prst c_par c_pas c_pbr c_pbs c_pcf2
 + c_colsel vld_d vld_s fpd_drive
 """)

@@ -45,14 +45,18 @@
 .param tgs = {tck*ceil(tgate/tck) + 20n}
 .param tge = {tgs + ngate*tck}
 
-* clock: the timing generator's 10 MHz oscillator (XSPICE d_osc, its control pinned at vddd, a
+* clock: the timing generator's 10 MHz oscillator (XSPICE d_osc, its control pinned at vss, a
 * fixed 10 MHz over the whole control range) through a dac_bridge with 2 ns edges, rising from
 * 50 ns + k 100 ns and falling from 100 ns + k 100 ns, the same 50 % crossings as a PULSE source
 * with those edges; then held low inside [tgs, tge). A PULSE source sets four breakpoints a period,
 * each of which restarts ngspice's step from a tenth of the edge: about 20 time points a tick
 * where nothing else moves, against 10 with the bridge's own edge points, which cuts the
-* chain benches' time points by about a third (docs/failures.md, "CI time").
-aosc vddd dck0 seq_osc
+* chain benches' time points by about a third (docs/failures.md, "CI time"). The control input
+* sits on vss, not on the vddd rail: with it on vddd, 12 of 120 mismatch samples of the rejection
+* deck at ss_cold found no operating point (operating-point-only copies), against 2 of 120 with it
+* on vss (docs/failures.md, "Operating point of
+* rejection sample 2").
+aosc vss dck0 seq_osc
 .model seq_osc d_osc(cntl_array=[0 10] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=0
 + rise_delay=1p fall_delay=1p)
 ackd [dck0] [ck0] seq_ckdac

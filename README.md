@@ -24,8 +24,7 @@ schematic. A real-number SystemVerilog model (model/fpd_model.sv) takes its para
 runs that CI makes at typical and meets the transistors within 5 mV; the sequencer has a
 self-checking bench around the model and goes through the kit's stock OpenROAD flow. The
 datasheet is docs/datasheet.md. Read noise (521-552 uV against 450) and the supply-step row (2.0 mV
-against a 1 mV aim) are open, and CI fails on the rejection row, one of whose 16 mismatch samples
-finds no operating point at ss_cold since the supply-step mends (see Open items).
+against a 1 mV aim) are open (see Open items).
 
 ## Block diagram
 
@@ -66,10 +65,14 @@ Run G is `.ci/run` on a clean clone of ef4a230, 2026-12-25 08:11-09:26, 75 minut
 rejection deck's vntol was then raised to 20 uV (docs/failures.md, "Operating point of rejection
 sample 2"), and the rejection bench alone was run again on that deck, 16 samples at ss_cold
 (run H: `signoff sim signoff/foypd.toml rejection --corner ss_cold`, 2026-12-25, core extracted):
-sample 13 found no operating point there, so **the rejection row has 15 of its 16 values and
-`signoff run signoff/foypd.toml` fails on it** (signoff/pending, rejection_op); no clean-clone CI
-has run on that last commit. The table gives runs F and G's figures (they read
-the same) and run H's for rejection. Model, logic and flow rows come from their own views (model,
+sample 13 found no operating point there. The cause lay in the benches: the bench clock's
+oscillator read its control on the vddd rail, and the pixels' start left the floating diffusions
+at 0 V beside photodiodes at 2.0 V; with the control on vss and both pixel nodes started at vrd
+(docs/failures.md, "Operating point of rejection sample 2") the rejection bench found all 16
+operating points (run J: the same command on that deck, 2026-12-25, core extracted). The start-up
+bench now loads the bias lines with fpd_ota itself (run K: `signoff sim signoff/foypd.toml startup`
+at tt, ss_cold and ff_hot, schematic). The table gives runs F and G's figures (they read the
+same), run J's for rejection and run K's for bias_startup. Model, logic and flow rows come from their own views (model,
 RTL, routed block), not from a netlist.
 
 | row | limit | typical (tt) | worst | margin | where | status | view | run |
@@ -78,8 +81,8 @@ RTL, routed block), not from a netlist.
 | main: chain error, every corner | <= 3 % | 0.151 % | 0.472 % | 2.53 % | ss_cold | met | core extracted | F, G |
 | power per column pair | <= 1 mW | 0.387 mW | 0.387 mW | 0.613 mW | tt | met | core extracted | F, G |
 | lin_range at 2.7 V | >= 0.35 V | 0.494 V | 0.469 V | 0.119 V | ff_hot at 2.7 V (0.500 ss_cold) | met | core extracted | F, G |
-| rejection (worst of 16) | >= 40 dB | | 45.8 dB (15 of 16) | 5.8 dB | ss_cold, sample 7 | **not judged**: sample 13 finds no operating point (15 samples from 45.8 to 60.0 dB) | core extracted | H |
-| rejection, stretch | >= 50 dB | | 45.8 dB (15 of 16) | -4.2 dB | ss_cold, sample 7 | not met (stretch, gates nothing) | core extracted | H |
+| rejection (worst of 16) | >= 40 dB | | 45.8 dB | 5.8 dB | ss_cold, sample 7 (16 samples from 45.8 to 59.9 dB) | met | core extracted | J |
+| rejection, stretch | >= 50 dB | | 45.8 dB | -4.2 dB | ss_cold, sample 7 (6 of 16 below 50 dB) | not met (stretch, gates nothing) | core extracted | J |
 | fpn_offset (sigma of 32) | <= 10 mV | 3.78 mV | 3.78 mV | 6.22 mV | tt (32 samples, -7.60 to +10.08 mV) | met | core extracted | F, G |
 | settling 2 us after shs | <= 0.2 % | | 0.123 % | 0.077 % | ss_cold | met | core extracted | F, G |
 | core_settling (the core alone) | <= 0.2 % | | 0.120 % | 0.080 % | ss_cold | met | extracted | F, G |
@@ -91,7 +94,7 @@ RTL, routed block), not from a netlist.
 | tm_offset_b | +-10 mV | -1.15 mV | -1.38 mV | 8.62 mV | ff_hot | met | core extracted | F, G |
 | tm_both | +-10 mV | -0.09 mV | -0.34 mV | 9.66 mV | ff_hot | met | core extracted | F, G |
 | ota_stability (worst state) | >= 60 deg | 88.3 deg | 87.0 deg | 27.0 deg | ss_cold | met | schematic OTA, core extracted | F, G |
-| bias_startup (worst of ramps and zero state) | <= 10 us | 1.33 us | 1.33 us | 8.67 us | tt (1.19 ss_cold, 0.75 ff_hot) | met | schematic | F, G |
+| bias_startup (worst of ramps and zero state) | <= 10 us | 1.32 us | 1.32 us | 8.68 us | tt (1.18 ss_cold, 0.72 ff_hot), loaded by fpd_ota | met | schematic | K |
 | overload_recovery (the project's row) | <= 1 mV | 0.096 mV | 0.14 mV | 0.86 mV | ss_cold | met | core extracted | F, G |
 | supply_step (the project's row) | <= 1 mV | 1.89 mV | 2.04 mV | -1.04 mV | ff_hot (1.96 ss_cold) | **pending** | core extracted | F, G |
 | core: drc, lvs, pex | 0 errors, match | | 0, match (42 devices), 6596.9 um^2 | | | met | layout | F, G |
@@ -235,15 +238,14 @@ The runs' own wall times add up to about six and a half hours.
 
 ## Open items
 
-`signoff/pending` lists every open item with its reason; CI prints it. In short: the rejection
-row's operating point at ss_cold (one seed in sixteen finds none since the supply-step mends, so
-the row has 15 of its 16 values and CI fails on it); read noise
+`signoff/pending` lists every open item with its reason; CI prints it. In short: read noise
 (three recorded attempts in docs/failures.md; 521 uV at tt and 552 uV at ff_hot, 85 C, against
 450, core extracted, measured in CI); the supply-step row (the project's own), 2.0 mV against
 its 1 mV aim after four recorded attempts, the rest in the drawn core; the misses found at the
 crossings (docs/crossings.md: the sink's headroom at fast and hot, the OTA's output range at ff
 2.7 V 85 C, the OTA mirror's margin at ss_cold by 6.5 mV); the offset study beyond seed 9
-(docs/offset.md); mismatch samples without an operating point; the test-mode offset_b mean; what
+(docs/offset.md); mismatch samples without an operating point (about one seed in sixty at
+ss_cold in operating-point-only copies, none of CI's); the test-mode offset_b mean; what
 remains of DR-11 (docs/oxide.md); the routed sequencer's LVS, RC corners and density (the stock
 flow as installed); and CI's 30-minute aim (63 minutes in run F). The review table is
 docs/review.md.
@@ -253,8 +255,9 @@ ground) and the chain benches add bench-only 10 Gohm paths from the SC stage's h
 nodes to vref (benches/inc/env.spice), without which ngspice finds no operating point in the
 all-off reset state; the settling bench raises rshunt to 1e14 so that the shunt does not drain
 the floating diffusion over its 20 us window. The chain's configuration also sets abstol to 1e-10 A and gives ngspice's
-operating-point fallback 200 us (signoff/foypd.toml, with the reasons); the fpn and rejection
-decks set vntol to 10 uV; the noise deck has its own operating-point aids (its header).
+operating-point fallback 200 us (signoff/foypd.toml, with the reasons); the chain decks start
+the photodiodes and floating diffusions at vrd by .ic, as after a photodiode reset
+(benches/inc/pixel_ic.spice); the noise deck has its own operating-point aids (its header).
 
 ## References
 

@@ -107,8 +107,8 @@ all-off state.
 Every row of the specification (signoff/foypd.limits.toml and signoff/core.limits.toml) and the
 project's two rows of its own (overload and supply-step recovery), from `signoff run` in the
 clean-clone CI runs named in the last column (the README's results table describes runs F and
-G, and run H, the rejection bench on the last commit's deck; runs F and G read the same on every
-row but rejection). Typical is the tt corner (3.3 V, 27 C); worst is the worst corner or mismatch sample the row
+G, which read the same, and the bench runs J, rejection, and K, start-up, on the decks as they
+now stand). Typical is the tt corner (3.3 V, 27 C); worst is the worst corner or mismatch sample the row
 is judged at. View: "core extracted" means the chain with the core as extracted from its layout
 and the SC stage, bias and shifters as schematics with estimated wire loads.
 
@@ -118,8 +118,8 @@ and the SC stage, bias and shifters as schematics with estimated wire loads.
 | main | chain error at every corner | <= 3 % | 0.151 % | 0.472 % | ss_cold | core extracted | met | F, G |
 | power | power per column pair | <= 1 mW | 0.387 mW | 0.387 mW | tt | core extracted | met | F, G |
 | lin_range | bus swing over which the difference's INL stays within 1 %, at 2.7 V | >= 0.35 V | 0.494 V | 0.469 V | ff_hot at 2.7 V | core extracted | met | F, G |
-| rejection | common-background rejection below the differential gain, worst of 16 mismatch samples | >= 40 dB | | 45.8 dB | ss_cold, sample 7 (15 of 16 from 45.8 to 60.0 dB) | core extracted | **not judged**: sample 13 finds no operating point | H |
-| rejection_stretch | the same, stretch | >= 50 dB | | 45.8 dB | ss_cold, sample 7 | core extracted | not met (stretch) | H |
+| rejection | common-background rejection below the differential gain, worst of 16 mismatch samples | >= 40 dB | | 45.8 dB | ss_cold, sample 7 (16 samples from 45.8 to 59.9 dB) | core extracted | met | J |
+| rejection_stretch | the same, stretch | >= 50 dB | | 45.8 dB | ss_cold, sample 7 (6 of 16 below 50 dB) | core extracted | not met (stretch) | J |
 | fpn_offset | offset of the difference output before trim, sigma of 32 mismatch samples | <= 10 mV | 3.78 mV | 3.78 mV | tt (32 samples, from -7.60 to +10.08 mV) | core extracted | met | F, G |
 | settling | settling error 2 us after sample-signal | <= 0.2 % | | 0.123 % | ss_cold | core extracted | met | F, G |
 | core_settling | the signal hold of the drawn core alone, 2 us after sample-signal | <= 0.2 % | | 0.120 % | ss_cold | extracted | met | F, G |
@@ -131,7 +131,7 @@ and the SC stage, bias and shifters as schematics with estimated wire loads.
 | tm_offset_b | test mode, bus B alone: offset | +-10 mV | -1.15 mV | -1.38 mV | ff_hot | core extracted | met | F, G |
 | tm_both | test mode, both buses driven: difference output | +-10 mV | -0.09 mV | -0.34 mV | ff_hot | core extracted | met | F, G |
 | ota_stability | OTA loop phase margin, worst of its states (Tian's probe) | >= 60 deg | 88.3 deg | 87.0 deg | ss_cold | schematic OTA, core extracted | met | F, G |
-| bias_startup | bias start-up, worst of two supply ramps and the zero state | <= 10 us | 1.33 us | 1.33 us | tt | schematic | met | F, G |
+| bias_startup | bias start-up, worst of two supply ramps and the zero state, the bias lines loaded by fpd_ota | <= 10 us | 1.32 us | 1.32 us | tt | schematic | met | K |
 | model_match | model against transistors, V_d over the linear range | <= 5 mV | 2.05 mV | 2.05 mV | tt | model and chain (core extracted) | met | F, G |
 | logic_bench | the sequencer's bench around the model: failed checks | 0 | 0 | 0 | Icarus | RTL and model | met | F, G |
 | logic_reset | unknown outputs after a reset with every input unknown | 0 | 0 | 0 | Icarus | RTL | met | F, G |
@@ -161,7 +161,7 @@ the figures its bench printed; the view is that of the run (core extracted, the 
 |---|---|---|
 | ![V_d and V_s against the light](datasheet/vd_vs_light.png) | V_d and V_s against the difference and the common level of the two buses' swings (the light as the column reads it) | linearity at 2.7 V, each corner (run G) |
 | ![INL at 2.7 V](datasheet/inl.png) | best-fit-line INL of V_d over each half's linear range, against the 1 % bound | linearity at 2.7 V, each corner (run G) |
-| ![rejection over the mismatch samples](datasheet/rejection.png) | rejection of each of the 16 mismatch samples against the 40 dB row and the 50 dB stretch | rejection, ss_cold (run E, before the supply-step mends: not redrawn, run H has 15 of 16 samples) |
+| ![rejection over the mismatch samples](datasheet/rejection.png) | rejection of each of the 16 mismatch samples against the 40 dB row and the 50 dB stretch | rejection, ss_cold (run J) |
 | ![offset histogram](datasheet/offset_hist.png) | V_d - vref of each of the 32 dark mismatch samples | fpn, tt (run G) |
 | ![OTA loop gain](datasheet/ota_loop.png) | the OTA's loop gain and phase in each state (Tian's probe) | stability, each corner (run G) |
 | ![settling of the hold](datasheet/hold_settling.png) | the signal hold after sample-signal rises, against its final value, with the 0.2 % band | core_settling, ss_cold, the drawn core extracted (run G); the step near 16.5 us is the next row's signal-hold preset (shs, ticks 1-6) |
@@ -191,10 +191,6 @@ bench's model_params.args), and +noise_uv and +seed for a noisy run.
 
 Each is a row of signoff/pending, which CI prints, with its figure and reason.
 
-- **Rejection's operating point** (row rejection): since the supply-step mends one mismatch seed in
-  sixteen at ss_cold finds no operating point in the rejection deck (which one depends on ngspice's
-  vntol), so the row is judged on 15 of its 16 samples (45.8-60.0 dB against 40) and CI fails on
-  it (signoff/pending, rejection_op).
 - **Read noise** (row noise): missed after three recorded attempts; 521 uV rms at tt and 552 uV
   at ff_hot, 85 C (estimate, core extracted, runs F and G) against 450. The two terms at the floor
   of kT/C (the 1 pF holds and the bus sampling) take 434 uV (root sum) of the 450 at tt; larger holds or
@@ -217,8 +213,10 @@ Each is a row of signoff/pending, which CI prints, with its figure and reason.
   mismatch is about -3.2 mV at every corner (an A/B asymmetry of the drawn core's wiring, not
   looked into).
 - **Operating points**: a few mismatch samples find no operating point (3 of 300 in the
-  100-sample study, 1 of 9 in the test-mode run at ss_cold); CI's seeds all do, with vntol 10 uV in
-  the fpn and rejection decks (docs/failures.md).
+  100-sample study and 1 of 9 in the test-mode run at ss_cold, both before the benches' pixel start
+  and clock control were mended; 2 of 120 seeds of the rejection deck at ss_cold since, in
+  operating-point-only copies); CI's seeds all do (docs/failures.md, "Operating point of
+  rejection sample 2").
 - **Oxide** (DR-11, docs/oxide.md): at vdd = 3.6 V the twelve vdd shifters and the switches see
   up to 3.81 V; at 3.3 V they sit at or under the rating. While vrg is up and vddd absent, the
   rst/tx drivers' PMOS cascodes see 3.6 V: power vddd no later than vrg.

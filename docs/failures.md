@@ -295,7 +295,9 @@ order: holds, pixel, SC reset, phi1, phi2, bias.
   through the fallback (an operating-point run of each); beside reltol 1e-4, 100 uV on a 1 V
   node, the looser floor is below what the bench reads: sample 1's full run reads V_d 1.649603 V
   with it and in run D alike, and sample 6 now reads an offset of -6.58 mV. The
-  cause inside the circuit is still not found (signoff/pending, op_convergence).
+  cause inside the circuit is still not found (signoff/pending, op_convergence). The vntol floor
+  has since given way to the bench clock's control on vss and the pixel pair's start at vrd (the
+  next item but one, "Operating point of rejection sample 2").
 - **Operating point of rejection sample 2.** In run F (the first CI with the supply-step mends:
   the OTA's input cascodes and the bias block's cascodes), rejection sample 2 at ss_cold found no
   operating point (Newton, gmin and source stepping and the transient fallback all failed), so
@@ -309,10 +311,32 @@ order: holds, pixel, SC reset, phi1, phi2, bias.
   by the transient fallback). With vntol 20 uV in the rejection deck, the bench's 16 samples
   (run H of the README) lost sample 13 instead (15 of 16 with a value, the worst 45.81 dB,
   sample 7); operating-point-only copies of samples 2, 10 and 13 at vntol 15, 30 and 50 uV find
-  no floor that serves all three. Not mended: since the supply-step mends, the operating point of
-  the rejection deck at ss_cold is marginal for about one seed in sixteen whatever the floor, and
-  the rejection row gets 15 of its 16 values, so `signoff run signoff/foypd.toml` fails on it
-  (signoff/pending, rejection_op and op_convergence).
+  no floor that serves all three. Since the supply-step mends, the operating point of the
+  rejection deck at ss_cold was marginal for about one seed in sixteen whatever the floor, and the
+  rejection row got 15 of its 16 values, so `signoff run signoff/foypd.toml` failed on it.
+  Cause, found in operating-point-only copies of the rejection deck at ss_cold (the deck's own
+  `tran 20n`, stopped after 1 us; seeds 1-120; a seed fails when ngspice prints that the operating
+  point could not be simulated): two bench-level terms, neither in the IP. (1) The bench clock's
+  d_osc had its control input on the vddd rail (commit 179fe1a, the same days as the supply-step
+  mends): 12 of 120 seeds failed with it there, 2 of 120 (81, 118) with the control on vss, the
+  frequency being fixed over the whole control range either way; with an ideal PULSE clock in its
+  place 2 of 120 failed too, and 2 of 120 (57, 68) with the sequencer, its bridges and clock
+  replaced by the control buffers' inputs held at 0 V (a copy without XSPICE parts), so a floor
+  of about one seed in sixty lies in the circuit's all-off operating point itself, not found
+  further. (2) The .ic that starts the photodiodes at 2.0 V left the floating diffusions at the
+  all-off state's 0 V: with the photodiodes alone started, 6 of 120 failed (control on vss); with
+  both pixel nodes started at 2.0 V, as after a photodiode reset, 2 of 120. The vntol floors were
+  then no help (6 of 120 with 20 uV) and are gone. (The copies without XSPICE parts, with the
+  photodiodes alone started and with 20 uV ran with 1 ns steps instead of the deck's 20 ns; with
+  the control on vddd and on vss, both step settings failed the same seeds.) Fix: the d_osc control on vss (benches/inc/seq_drive.spice), and the pixel pair's start in
+  one include for every chain deck (benches/inc/pixel_ic.spice: photodiodes and floating
+  diffusions at vrd, the latter under bench aliases valid for both the schematic and the extracted
+  core), also in the model bench's decks. With both, in a copy of the project whose chain decks
+  stop after 1 us, every run of chain, linearity (with its 2.7 V runs), rejection (16 samples),
+  fpn (32 samples), testmode and recovery at tt, ss_cold and ff_hot found its operating point;
+  settling did at tt and ss_cold, not at ff_hot (the same with the control on vddd; CI runs
+  settling at ss_cold only). Seeds 81 and 118 at ss_cold still find none: signoff/pending,
+  op_convergence.
 - **The planted start-up fault was not caught in run F.** With the bias block's cascodes, the
   planted slip (M_st's drain on its own gate net) leaves the reference in its zero-current state
   at tt and ss_cold, and the start-up bench then quit without a value: signoff's faults check
@@ -322,6 +346,15 @@ order: holds, pixel, SC reset, phi1, phi2, bias.
   the end of a hold after a ramp, the window's 50 us when it has not left the zero-current state,
   each printed with a note. With the slip: 50 us at tt, 60 us at ss_cold, 29.2 us at ff_hot
   (signoff sim startup on a patched copy); without it 1.33 us at tt, as before.
+- **The start-up bench's loads were the first cut's OTA units** (2/2 um NMOS and 4/2 um PMOS under
+  cascodes on vbn/vbnc/vbp/vbpc), not fpd_ota. Fix: benches/startup.spice loads the bias lines with
+  fpd_ota itself as a unity-gain buffer at half the ramping supply, as the bias block bench does.
+  With it the start-up reads 1.32 us at tt, 1.18 us at ss_cold and 0.72 us at ff_hot (signoff sim
+  startup, schematic). The planted slip then gave no value at tt: the reference never reaches
+  95 %, so the measures of vdd at that crossing (von1_v, von2_v) found nothing, which signoff
+  counts as a run without a value. Fix: those two measures run only where the reference gets
+  there; with the slip the bench then reads 60 us at tt and ss_cold and 41.6 us at ff_hot (signoff
+  sim startup on a patched copy), a missed row.
 - **Two of 100 fpn samples at tt found no operating point** (samples 20 and 66 of make offset's
   100-sample run, before the abstol setting above): the same failure as the previous item;
   sample 20 converges with abstol 1e-10, sample 66 was not rerun.
