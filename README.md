@@ -51,64 +51,56 @@ Limits are the specification's (signoff/foypd.limits.toml and signoff/core.limit
 In every chain run the core (the pixel pair and its two CDS columns) is **extracted** from the
 drawn layout (Magic, wiring capacitance); the SC stage, bias and level shifters are schematic
 (signoff's table says "on the schematic" for every row of the chain's configuration, whose other
-cells are schematic). Run D is `.ci/run` (that is, `make test`) on a clean clone of commit
-d59e377 with an empty HOME, 2026-12-24/25, 87 minutes on 8 cores; run E on af91cca, 80 minutes,
-ended SIGNOFF OPEN with the four planted faults caught. Run F is `.ci/run` on a clean clone of commit 53861e7 (the bench clock from a
-digital oscillator, the noise bench on the extracted core, the supply-step mends of the OTA and the
-bias block), 2026-12-25 06:54-07:57, 63 minutes: 268 unit tests passed, the rules script met (LU.b
-worst 4.70 um, no wide-metal spacing violation), `signoff run signoff/core.toml` SIGNOFF PASS, and
-`signoff run signoff/foypd.toml` SIGNOFF FAIL on two items: rejection sample 2 at ss_cold found no
-operating point, and the planted start-up slip was not caught (the start-up bench gave no value
-where the reference never started). Both were mended in commit ef4a230 (docs/failures.md,
-"Operating point of rejection sample 2" and "The planted start-up fault was not caught in run F").
-Run G is `.ci/run` on a clean clone of ef4a230, 2026-12-25 08:11-09:26, 75 minutes (beside other runs of its own on the machine): 268 unit tests passed, the rules script met, `signoff run signoff/core.toml` SIGNOFF PASS, `signoff run signoff/foypd.toml` SIGNOFF FAIL on one item outside the open list: rejection sample 10 at ss_cold found no operating point with the deck's vntol of 10 uV (it had converged in run F without it); every other row read as in run F, and all four planted faults were caught. The
-rejection deck's vntol was then raised to 20 uV (docs/failures.md, "Operating point of rejection
-sample 2"), and the rejection bench alone was run again on that deck, 16 samples at ss_cold
-(run H: `signoff sim signoff/foypd.toml rejection --corner ss_cold`, 2026-12-25, core extracted):
-sample 13 found no operating point there. The cause lay in the benches: the bench clock's
-oscillator read its control on the vddd rail, and the pixels' start left the floating diffusions
-at 0 V beside photodiodes at 2.0 V; with the control on vss and both pixel nodes started at vrd
-(docs/failures.md, "Operating point of rejection sample 2") the rejection bench found all 16
-operating points (run J: the same command on that deck, 2026-12-25, core extracted). The start-up
-bench now loads the bias lines with fpd_ota itself (run K: `signoff sim signoff/foypd.toml startup`
-at tt, ss_cold and ff_hot, schematic). The table gives runs F and G's figures (they read the
-same), run J's for rejection and run K's for bias_startup. Model, logic and flow rows come from their own views (model,
-RTL, routed block), not from a netlist.
+cells are schematic). The figures come from run I: `.ci/run` (that is, `make test`) on a clean
+clone of commit f6f5e76 with an empty HOME, 2026-12-25 13:01-13:57, 56 minutes on 8 cores: the
+rules script met (LU.b worst 4.70 um, no wide-metal spacing violation), 268 unit tests passed,
+`signoff run signoff/core.toml` SIGNOFF PASS, and `signoff run signoff/foypd.toml` SIGNOFF OPEN
+(only read noise and the supply-step row missed, both in signoff/pending), with all four planted
+faults caught. Earlier runs: A (the first cut, schematic), B to E (this design, core extracted),
+F (63 minutes, commit 53861e7) and G (75 minutes, ef4a230), which failed on the rejection bench's
+operating point at ss_cold: one of its 16 mismatch samples found none (sample 2 in run F, 10 in
+run G, and 13 in run H, the rejection bench alone on a later deck). The cause lay in the benches:
+the bench clock's oscillator read its control on the vddd rail, and the pixels' start left the
+floating diffusions at 0 V beside photodiodes at 2.0 V (docs/failures.md, "Operating point of
+rejection sample 2"); run I has all 16. Run I reads as F and G on every row they share but
+overload recovery (0.099 and 0.141 mV against 0.096 and 0.14) and the start-up, whose bench now
+loads the bias lines with fpd_ota itself. Model, logic and flow rows come from their own views
+(model, RTL, routed block), not from a netlist.
 
 | row | limit | typical (tt) | worst | margin | where | status | view | run |
 |---|---|---|---|---|---|---|---|---|
-| main_typ: chain error at typical | <= 1 % | 0.151 % | 0.151 % | 0.849 % | tt | met | core extracted | F, G |
-| main: chain error, every corner | <= 3 % | 0.151 % | 0.472 % | 2.53 % | ss_cold | met | core extracted | F, G |
-| power per column pair | <= 1 mW | 0.387 mW | 0.387 mW | 0.613 mW | tt | met | core extracted | F, G |
-| lin_range at 2.7 V | >= 0.35 V | 0.494 V | 0.469 V | 0.119 V | ff_hot at 2.7 V (0.500 ss_cold) | met | core extracted | F, G |
-| rejection (worst of 16) | >= 40 dB | | 45.8 dB | 5.8 dB | ss_cold, sample 7 (16 samples from 45.8 to 59.9 dB) | met | core extracted | J |
-| rejection, stretch | >= 50 dB | | 45.8 dB | -4.2 dB | ss_cold, sample 7 (6 of 16 below 50 dB) | not met (stretch, gates nothing) | core extracted | J |
-| fpn_offset (sigma of 32) | <= 10 mV | 3.78 mV | 3.78 mV | 6.22 mV | tt (32 samples, -7.60 to +10.08 mV) | met | core extracted | F, G |
-| settling 2 us after shs | <= 0.2 % | | 0.123 % | 0.077 % | ss_cold | met | core extracted | F, G |
-| core_settling (the core alone) | <= 0.2 % | | 0.120 % | 0.080 % | ss_cold | met | extracted | F, G |
-| read noise at 85 C (estimate) | <= 450 uV | 521.1 uV | 551.7 uV | -101.7 uV | ff_hot (497.9 ss_cold) | **pending**: missed after three recorded attempts | core extracted | F, G |
-| read noise, stretch | <= 350 uV | 521.1 uV | 551.7 uV | -201.7 uV | ff_hot | not met (stretch) | core extracted | F, G |
-| tm_gain_a | +-2 % | -0.13 % | -0.77 % | 1.23 % | ss_cold | met | core extracted | F, G |
-| tm_gain_b | +-2 % | -0.18 % | -0.79 % | 1.21 % | ss_cold | met | core extracted | F, G |
-| tm_offset_a | +-10 mV | 0.98 mV | 0.99 mV | 9.01 mV | ss_cold | met | core extracted | F, G |
-| tm_offset_b | +-10 mV | -1.15 mV | -1.38 mV | 8.62 mV | ff_hot | met | core extracted | F, G |
-| tm_both | +-10 mV | -0.09 mV | -0.34 mV | 9.66 mV | ff_hot | met | core extracted | F, G |
-| ota_stability (worst state) | >= 60 deg | 88.3 deg | 87.0 deg | 27.0 deg | ss_cold | met | schematic OTA, core extracted | F, G |
-| bias_startup (worst of ramps and zero state) | <= 10 us | 1.32 us | 1.32 us | 8.68 us | tt (1.18 ss_cold, 0.72 ff_hot), loaded by fpd_ota | met | schematic | K |
-| overload_recovery (the project's row) | <= 1 mV | 0.096 mV | 0.14 mV | 0.86 mV | ss_cold | met | core extracted | F, G |
-| supply_step (the project's row) | <= 1 mV | 1.89 mV | 2.04 mV | -1.04 mV | ff_hot (1.96 ss_cold) | **pending** | core extracted | F, G |
-| core: drc, lvs, pex | 0 errors, match | | 0, match (42 devices), 6596.9 um^2 | | | met | layout | F, G |
-| model_match | <= 5 mV | 2.05 mV | 2.05 mV | 2.95 mV | tt | met | model against the chain (core extracted) | F, G |
-| logic_bench | 0 | 0 | 0 | | Icarus | met | RTL and model | F, G |
-| logic_reset | 0 | 0 | 0 | | Icarus | met | RTL | F, G |
-| flow_setup (slow and fast, 5 % derate) | >= 0 ns | | 67.03 ns | 67.03 ns | routed block | met | routed (stock ORFS) | F, G |
-| flow_hold (slow and fast, 5 % derate) | >= 0 ns | | 0.126 ns | 0.126 ns | routed block | met | routed (stock ORFS) | F, G |
-| flow_clean (routing and DRC) | 0 | | 0 | | routed block | met | routed (stock ORFS) | F, G |
+| main_typ: chain error at typical | <= 1 % | 0.151 % | 0.151 % | 0.849 % | tt | met | core extracted | I |
+| main: chain error, every corner | <= 3 % | 0.151 % | 0.472 % | 2.53 % | ss_cold | met | core extracted | I |
+| power per column pair | <= 1 mW | 0.387 mW | 0.387 mW | 0.613 mW | tt | met | core extracted | I |
+| lin_range at 2.7 V | >= 0.35 V | 0.494 V | 0.469 V | 0.119 V | ff_hot at 2.7 V (0.500 ss_cold) | met | core extracted | I |
+| rejection (worst of 16) | >= 40 dB | | 45.8 dB | 5.8 dB | ss_cold, sample 7 (16 samples from 45.8 to 59.9 dB) | met | core extracted | I |
+| rejection, stretch | >= 50 dB | | 45.8 dB | -4.2 dB | ss_cold, sample 7 (6 of 16 below 50 dB) | not met (stretch, gates nothing) | core extracted | I |
+| fpn_offset (sigma of 32) | <= 10 mV | 3.78 mV | 3.78 mV | 6.22 mV | tt (32 samples, -7.60 to +10.08 mV) | met | core extracted | I |
+| settling 2 us after shs | <= 0.2 % | | 0.123 % | 0.077 % | ss_cold | met | core extracted | I |
+| core_settling (the core alone) | <= 0.2 % | | 0.120 % | 0.080 % | ss_cold | met | extracted | I |
+| read noise at 85 C (estimate) | <= 450 uV | 521.1 uV | 551.7 uV | -101.7 uV | ff_hot (497.9 ss_cold) | **pending**: missed after three recorded attempts | core extracted | I |
+| read noise, stretch | <= 350 uV | 521.1 uV | 551.7 uV | -201.7 uV | ff_hot | not met (stretch) | core extracted | I |
+| tm_gain_a | +-2 % | -0.13 % | -0.77 % | 1.23 % | ss_cold | met | core extracted | I |
+| tm_gain_b | +-2 % | -0.18 % | -0.79 % | 1.21 % | ss_cold | met | core extracted | I |
+| tm_offset_a | +-10 mV | 0.98 mV | 0.99 mV | 9.01 mV | ss_cold | met | core extracted | I |
+| tm_offset_b | +-10 mV | -1.15 mV | -1.38 mV | 8.62 mV | ff_hot | met | core extracted | I |
+| tm_both | +-10 mV | -0.09 mV | -0.34 mV | 9.66 mV | ff_hot | met | core extracted | I |
+| ota_stability (worst state) | >= 60 deg | 88.3 deg | 87.0 deg | 27.0 deg | ss_cold | met | schematic OTA, core extracted | I |
+| bias_startup (worst of ramps and zero state) | <= 10 us | 1.32 us | 1.32 us | 8.68 us | tt (1.18 ss_cold, 0.72 ff_hot), loaded by fpd_ota | met | schematic | I |
+| overload_recovery (the project's row) | <= 1 mV | 0.099 mV | 0.141 mV | 0.859 mV | ss_cold | met | core extracted | I |
+| supply_step (the project's row) | <= 1 mV | 1.89 mV | 2.04 mV | -1.04 mV | ff_hot (1.96 ss_cold) | **pending** | core extracted | I |
+| core: drc, lvs, pex | 0 errors, match | | 0, match (42 devices), 6596.9 um^2 | | | met | layout | I |
+| model_match | <= 5 mV | 2.05 mV | 2.05 mV | 2.95 mV | tt | met | model against the chain (core extracted) | I |
+| logic_bench | 0 | 0 | 0 | | Icarus | met | RTL and model | I |
+| logic_reset | 0 | 0 | 0 | | Icarus | met | RTL | I |
+| flow_setup (slow and fast, 5 % derate) | >= 0 ns | | 67.03 ns | 67.03 ns | routed block | met | routed (stock ORFS) | I |
+| flow_hold (slow and fast, 5 % derate) | >= 0 ns | | 0.126 ns | 0.126 ns | routed block | met | routed (stock ORFS) | I |
+| flow_clean (routing and DRC) | 0 | | 0 | | routed block | met | routed (stock ORFS) | I |
 
 Offset over 100 samples at each corner (sigma 4.33, 4.10 and 4.23 mV at tt, ss_cold, ff_hot,
 before the supply-step mends) and the test-mode yield over seeds 1-9 at each corner (9 of 9, 8 of
 8 and 9 of 9 within 10 mV): docs/offset.md. The crossings of the specification's ranges (outside CI): docs/crossings.md.
-Planted faults, each a patch applied to a copy, all four caught in run G: the bias start-up slip (foypd.toml) misses bias_startup (50 us at tt and 60 us at ss_cold, the windows' lengths where the reference never starts, 29.2 us at ff_hot, against 10); C_B's second unit left off the summing node (foypd.toml) misses model_match (252.5 mV against 5); pcf2 ending a tick early (foypd.toml) fails logic_bench (26 failed checks); and the n-tap slip of the core's substrate ties (core.toml) fails the kit's LU.b.
+Planted faults, each a patch applied to a copy, all four caught in run I: the bias start-up slip (foypd.toml) misses bias_startup (60 us at tt and ss_cold, the holds' length where the reference never starts, 41.6 us at ff_hot, against 10); C_B's second unit left off the summing node (foypd.toml) misses model_match (254.9 mV against 5); pcf2 ending a tick early (foypd.toml) fails logic_bench (26 failed checks); and the n-tap slip of the core's substrate ties (core.toml) fails the kit's LU.b.
 
 ![vout over three frames at tt](docs/chain_tt.png)
 
@@ -196,29 +188,29 @@ read vout 10 ns before it.
 
 ## Bench times
 
-Run F (8 cores, one thread per ngspice run, runs in parallel, with the unit tests beside them):
-wall time of one run, from its run folder. The whole of run F took 63 minutes (signoff's spec
-check 52, its faults check 10; 87 in run D): aim 30 (signoff/pending, ci_time). Since run E the
-bench clock comes from a digital oscillator through a 2 ns DAC edge instead of a PULSE source,
-whose breakpoints restarted ngspice's step four times a period: a third fewer time points in every
-chain bench (docs/failures.md, "CI time").
+Run I (8 cores, one thread per ngspice run, runs in parallel, with the unit tests beside them):
+wall time of one run, from its run folder. The whole of run I took 56 minutes (signoff's spec
+check 46, its faults check 8; 63 in run F, 87 in run D): aim 30 (signoff/pending, ci_time). Since
+run E the bench clock comes from a digital oscillator through a 2 ns DAC edge instead of a PULSE
+source, whose breakpoints restarted ngspice's step four times a period: a third fewer time points
+in every chain bench (docs/failures.md, "CI time").
 
-| bench | runs in CI | one run (run F) | run D |
+| bench | runs in CI | one run (run I) | run F |
 |---|---|---|---|
-| chain | 3 | 6.0-6.3 min | 8.9-9.0 min |
-| linearity | 3 (at 2.7 V) | 26.4-29.1 min | 41.2-44.2 min |
-| rejection | 16 (ss_cold) | up to 8.1 min | 9.3-10.8 min |
-| fpn | 32 (tt) | 2.3-3.5 min | 0.6-4.4 min |
-| settling | 1 (ss_cold) | 7.7 min | 10.0 min |
-| noise | 3 (85 C, core extracted) | 5.8-7.0 min | (stopped at once) |
-| testmode | 3 | 9.1-9.9 min | 11.7-12.1 min |
-| recovery | 3 | 7.1-7.3 min | 7.6-10.2 min |
-| stability | 3 | 0.3-0.6 min | 0.3-0.5 min |
-| startup | 3 | 0.1-0.2 min | 0.1 min |
-| model | 1 (tt; now with the noise deck beside its block runs) | 12.2 min | 15.3 min |
-| flow | 1 | 6.8 min | |
+| chain | 3 | 6.0-6.2 min | 6.0-6.3 min |
+| linearity | 3 (at 2.7 V) | 24.3-25.4 min | 26.4-29.1 min |
+| rejection | 16 (ss_cold) | 5.5-7.1 min | up to 8.1 min |
+| fpn | 32 (tt) | 2.2-2.8 min | 2.3-3.5 min |
+| settling | 1 (ss_cold) | 6.8 min | 7.7 min |
+| noise | 3 (85 C, core extracted) | 5.0-5.2 min | 5.8-7.0 min |
+| testmode | 3 | 8.2-8.6 min | 9.1-9.9 min |
+| recovery | 3 | 5.9-6.4 min | 7.1-7.3 min |
+| stability | 3 | 0.3-0.5 min | 0.3-0.6 min |
+| startup | 3 | 0.1 min | 0.1-0.2 min |
+| model | 1 (tt, with the noise deck beside its block runs) | 10.4 min | 12.2 min |
+| flow | 1 | 6.1 min | 6.8 min |
 
-The runs' own wall times add up to about six and a half hours.
+The runs' own wall times add up to about six hours.
 
 ## Repository
 
@@ -247,7 +239,7 @@ crossings (docs/crossings.md: the sink's headroom at fast and hot, the OTA's out
 (docs/offset.md); mismatch samples without an operating point (about one seed in sixty at
 ss_cold in operating-point-only copies, none of CI's); the test-mode offset_b mean; what
 remains of DR-11 (docs/oxide.md); the routed sequencer's LVS, RC corners and density (the stock
-flow as installed); and CI's 30-minute aim (63 minutes in run F). The review table is
+flow as installed); and CI's 30-minute aim (56 minutes in run I). The review table is
 docs/review.md.
 
 Simulation aids, stated once: every bench runs with `rshunt = 1e13` (10 Tohm from each node to

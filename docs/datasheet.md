@@ -106,70 +106,70 @@ all-off state.
 
 Every row of the specification (signoff/foypd.limits.toml and signoff/core.limits.toml) and the
 project's two rows of its own (overload and supply-step recovery), from `signoff run` in the
-clean-clone CI runs named in the last column (the README's results table describes runs F and
-G, which read the same, and the bench runs J, rejection, and K, start-up, on the decks as they
-now stand). Typical is the tt corner (3.3 V, 27 C); worst is the worst corner or mismatch sample the row
+clean-clone CI runs named in the last column (run I of the README's results table: `.ci/run` on a
+clean clone of commit f6f5e76, 2026-12-25, SIGNOFF OPEN with read noise and the supply-step row
+open, the four planted faults caught). Typical is the tt corner (3.3 V, 27 C); worst is the worst corner or mismatch sample the row
 is judged at. View: "core extracted" means the chain with the core as extracted from its layout
 and the SC stage, bias and shifters as schematics with estimated wire loads.
 
 | row | what | limit | typical | worst | where (worst) | view | status | run |
 |---|---|---|---|---|---|---|---|---|
-| main_typ | chain error at typical, worst of difference and sum, % of the 0.7 V full scale | <= 1 % | 0.151 % | 0.151 % | tt | core extracted | met | F, G |
-| main | chain error at every corner | <= 3 % | 0.151 % | 0.472 % | ss_cold | core extracted | met | F, G |
-| power | power per column pair | <= 1 mW | 0.387 mW | 0.387 mW | tt | core extracted | met | F, G |
-| lin_range | bus swing over which the difference's INL stays within 1 %, at 2.7 V | >= 0.35 V | 0.494 V | 0.469 V | ff_hot at 2.7 V | core extracted | met | F, G |
-| rejection | common-background rejection below the differential gain, worst of 16 mismatch samples | >= 40 dB | | 45.8 dB | ss_cold, sample 7 (16 samples from 45.8 to 59.9 dB) | core extracted | met | J |
-| rejection_stretch | the same, stretch | >= 50 dB | | 45.8 dB | ss_cold, sample 7 (6 of 16 below 50 dB) | core extracted | not met (stretch) | J |
-| fpn_offset | offset of the difference output before trim, sigma of 32 mismatch samples | <= 10 mV | 3.78 mV | 3.78 mV | tt (32 samples, from -7.60 to +10.08 mV) | core extracted | met | F, G |
-| settling | settling error 2 us after sample-signal | <= 0.2 % | | 0.123 % | ss_cold | core extracted | met | F, G |
-| core_settling | the signal hold of the drawn core alone, 2 us after sample-signal | <= 0.2 % | | 0.120 % | ss_cold | extracted | met | F, G |
-| noise | read noise at the difference output at 85 C (estimate: .noise plus kT/C) | <= 450 uV | 521.1 uV | 551.7 uV | ff_hot (497.9 ss_cold) | core extracted | **open** (three recorded attempts) | F, G |
-| noise_stretch | the same, stretch | <= 350 uV | 521.1 uV | 551.7 uV | ff_hot | core extracted | not met (stretch) | F, G |
-| tm_gain_a | test mode, bus A alone: gain against g_typ | +-2 % | -0.13 % | -0.77 % | ss_cold | core extracted | met | F, G |
-| tm_gain_b | test mode, bus B alone: gain against g_typ | +-2 % | -0.18 % | -0.79 % | ss_cold | core extracted | met | F, G |
-| tm_offset_a | test mode, bus A alone: offset | +-10 mV | 0.98 mV | 0.99 mV | ss_cold | core extracted | met | F, G |
-| tm_offset_b | test mode, bus B alone: offset | +-10 mV | -1.15 mV | -1.38 mV | ff_hot | core extracted | met | F, G |
-| tm_both | test mode, both buses driven: difference output | +-10 mV | -0.09 mV | -0.34 mV | ff_hot | core extracted | met | F, G |
-| ota_stability | OTA loop phase margin, worst of its states (Tian's probe) | >= 60 deg | 88.3 deg | 87.0 deg | ss_cold | schematic OTA, core extracted | met | F, G |
-| bias_startup | bias start-up, worst of two supply ramps and the zero state, the bias lines loaded by fpd_ota | <= 10 us | 1.32 us | 1.32 us | tt | schematic | met | K |
-| model_match | model against transistors, V_d over the linear range | <= 5 mV | 2.05 mV | 2.05 mV | tt | model and chain (core extracted) | met | F, G |
-| logic_bench | the sequencer's bench around the model: failed checks | 0 | 0 | 0 | Icarus | RTL and model | met | F, G |
-| logic_reset | unknown outputs after a reset with every input unknown | 0 | 0 | 0 | Icarus | RTL | met | F, G |
-| flow_setup | worst setup slack of the routed sequencer, slow and fast libraries, 5 % derate | >= 0 ns | | 67.03 ns | | routed (stock ORFS) | met | F, G |
-| flow_hold | worst hold slack, the same | >= 0 ns | | 0.126 ns | | routed (stock ORFS) | met | F, G |
-| flow_clean | routing and DRC violations of the routed sequencer | 0 | | 0 | | routed (stock ORFS) | met | F, G |
-| overload_recovery | a row after one that clips the OTA, against a row after an ordinary row (the project's row) | <= 1 mV | 0.096 mV | 0.14 mV | ss_cold | core extracted | met | F, G |
-| supply_step | V_d moved by a 100 mV supply step between the phases of a row (the project's row) | <= 1 mV | 1.89 mV | 2.04 mV | ff_hot | core extracted | **open** | F, G |
-| core drc, lvs, pex | the drawn core | 0 errors, match | | 0 errors, LVS match (42 devices), 6596.9 um^2 | | layout | met | F, G |
+| main_typ | chain error at typical, worst of difference and sum, % of the 0.7 V full scale | <= 1 % | 0.151 % | 0.151 % | tt | core extracted | met | I |
+| main | chain error at every corner | <= 3 % | 0.151 % | 0.472 % | ss_cold | core extracted | met | I |
+| power | power per column pair | <= 1 mW | 0.387 mW | 0.387 mW | tt | core extracted | met | I |
+| lin_range | bus swing over which the difference's INL stays within 1 %, at 2.7 V | >= 0.35 V | 0.494 V | 0.469 V | ff_hot at 2.7 V | core extracted | met | I |
+| rejection | common-background rejection below the differential gain, worst of 16 mismatch samples | >= 40 dB | | 45.8 dB | ss_cold, sample 7 (16 samples from 45.8 to 59.9 dB) | core extracted | met | I |
+| rejection_stretch | the same, stretch | >= 50 dB | | 45.8 dB | ss_cold, sample 7 (6 of 16 below 50 dB) | core extracted | not met (stretch) | I |
+| fpn_offset | offset of the difference output before trim, sigma of 32 mismatch samples | <= 10 mV | 3.78 mV | 3.78 mV | tt (32 samples, from -7.60 to +10.08 mV) | core extracted | met | I |
+| settling | settling error 2 us after sample-signal | <= 0.2 % | | 0.123 % | ss_cold | core extracted | met | I |
+| core_settling | the signal hold of the drawn core alone, 2 us after sample-signal | <= 0.2 % | | 0.120 % | ss_cold | extracted | met | I |
+| noise | read noise at the difference output at 85 C (estimate: .noise plus kT/C) | <= 450 uV | 521.1 uV | 551.7 uV | ff_hot (497.9 ss_cold) | core extracted | **open** (three recorded attempts) | I |
+| noise_stretch | the same, stretch | <= 350 uV | 521.1 uV | 551.7 uV | ff_hot | core extracted | not met (stretch) | I |
+| tm_gain_a | test mode, bus A alone: gain against g_typ | +-2 % | -0.13 % | -0.77 % | ss_cold | core extracted | met | I |
+| tm_gain_b | test mode, bus B alone: gain against g_typ | +-2 % | -0.18 % | -0.79 % | ss_cold | core extracted | met | I |
+| tm_offset_a | test mode, bus A alone: offset | +-10 mV | 0.98 mV | 0.99 mV | ss_cold | core extracted | met | I |
+| tm_offset_b | test mode, bus B alone: offset | +-10 mV | -1.15 mV | -1.38 mV | ff_hot | core extracted | met | I |
+| tm_both | test mode, both buses driven: difference output | +-10 mV | -0.09 mV | -0.34 mV | ff_hot | core extracted | met | I |
+| ota_stability | OTA loop phase margin, worst of its states (Tian's probe) | >= 60 deg | 88.3 deg | 87.0 deg | ss_cold | schematic OTA, core extracted | met | I |
+| bias_startup | bias start-up, worst of two supply ramps and the zero state, the bias lines loaded by fpd_ota | <= 10 us | 1.32 us | 1.32 us | tt | schematic | met | I |
+| model_match | model against transistors, V_d over the linear range | <= 5 mV | 2.05 mV | 2.05 mV | tt | model and chain (core extracted) | met | I |
+| logic_bench | the sequencer's bench around the model: failed checks | 0 | 0 | 0 | Icarus | RTL and model | met | I |
+| logic_reset | unknown outputs after a reset with every input unknown | 0 | 0 | 0 | Icarus | RTL | met | I |
+| flow_setup | worst setup slack of the routed sequencer, slow and fast libraries, 5 % derate | >= 0 ns | | 67.03 ns | | routed (stock ORFS) | met | I |
+| flow_hold | worst hold slack, the same | >= 0 ns | | 0.126 ns | | routed (stock ORFS) | met | I |
+| flow_clean | routing and DRC violations of the routed sequencer | 0 | | 0 | | routed (stock ORFS) | met | I |
+| overload_recovery | a row after one that clips the OTA, against a row after an ordinary row (the project's row) | <= 1 mV | 0.099 mV | 0.141 mV | ss_cold | core extracted | met | I |
+| supply_step | V_d moved by a 100 mV supply step between the phases of a row (the project's row) | <= 1 mV | 1.89 mV | 2.04 mV | ff_hot | core extracted | **open** | I |
+| core drc, lvs, pex | the drawn core | 0 errors, match | | 0 errors, LVS match (42 devices), 6596.9 um^2 | | layout | met | I |
 
 Other figures of the design (not rows): column-to-output gain g_typ = 1.99683 (schematic, tt,
 `make gtyp`); the model's fit at tt g_d = 1.99604, g_s = 0.99841 from the bus, conversion 72.5 mV
 per fC at the bus (1.18 mV per pA over the 16.3 us integration), dark swing 44.5 mV (run M,
 docs/model.md), and its noise term 474 uV rms at tt, 27 C (the noise bench at the model bench's
-corner, an estimate; runs F and G); OTA 44.0 uA, 89.7 dB DC gain, gm 143 uA/V at tt, 88.3 dB and a 0.56-2.13 V output range
+corner, an estimate; runs F and I); OTA 44.0 uA, 89.7 dB DC gain, gm 143 uA/V at tt, 88.3 dB and a 0.56-2.13 V output range
 with 70 dB of gain at ss_cold (sc_block bench, schematic, `signoff sim` 2026-12-25, with the
 input cascodes of the supply-step mend); fpn sigma over 100 samples 4.33, 4.10 and 4.23 mV at tt, ss_cold and ff_hot, before the
 supply-step mends (make offset, docs/offset.md); the rules script on the core's GDS: LU.b worst
-4.70 um against 20, no wide-metal spacing violation (runs F and G).
+4.70 um against 20, no wide-metal spacing violation (runs F and I).
 
 ## Curves
 
-Drawn by tools/datasheet_plots.py (`make curves`) from the run folders of run G, each curve from
+Drawn by tools/datasheet_plots.py (`make curves`) from the run folders of run I, each curve from
 the figures its bench printed; the view is that of the run (core extracted, the rest schematic).
 
 | curve | what | bench and run |
 |---|---|---|
-| ![V_d and V_s against the light](datasheet/vd_vs_light.png) | V_d and V_s against the difference and the common level of the two buses' swings (the light as the column reads it) | linearity at 2.7 V, each corner (run G) |
-| ![INL at 2.7 V](datasheet/inl.png) | best-fit-line INL of V_d over each half's linear range, against the 1 % bound | linearity at 2.7 V, each corner (run G) |
-| ![rejection over the mismatch samples](datasheet/rejection.png) | rejection of each of the 16 mismatch samples against the 40 dB row and the 50 dB stretch | rejection, ss_cold (run J) |
-| ![offset histogram](datasheet/offset_hist.png) | V_d - vref of each of the 32 dark mismatch samples | fpn, tt (run G) |
-| ![OTA loop gain](datasheet/ota_loop.png) | the OTA's loop gain and phase in each state (Tian's probe) | stability, each corner (run G) |
-| ![settling of the hold](datasheet/hold_settling.png) | the signal hold after sample-signal rises, against its final value, with the 0.2 % band | core_settling, ss_cold, the drawn core extracted (run G); the step near 16.5 us is the next row's signal-hold preset (shs, ticks 1-6) |
-| ![read-noise estimate by term](datasheet/noise_breakdown.png) | the six terms of the read-noise estimate and their root sum at each corner, 85 C, with the 450 uV row and the 350 uV stretch (.noise of static states plus kT/C: an estimate) | noise, each corner (run G) |
+| ![V_d and V_s against the light](datasheet/vd_vs_light.png) | V_d and V_s against the difference and the common level of the two buses' swings (the light as the column reads it) | linearity at 2.7 V, each corner (run I) |
+| ![INL at 2.7 V](datasheet/inl.png) | best-fit-line INL of V_d over each half's linear range, against the 1 % bound | linearity at 2.7 V, each corner (run I) |
+| ![rejection over the mismatch samples](datasheet/rejection.png) | rejection of each of the 16 mismatch samples against the 40 dB row and the 50 dB stretch | rejection, ss_cold (run I) |
+| ![offset histogram](datasheet/offset_hist.png) | V_d - vref of each of the 32 dark mismatch samples | fpn, tt (run I) |
+| ![OTA loop gain](datasheet/ota_loop.png) | the OTA's loop gain and phase in each state (Tian's probe) | stability, each corner (run I) |
+| ![settling of the hold](datasheet/hold_settling.png) | the signal hold after sample-signal rises, against its final value, with the 0.2 % band | core_settling, ss_cold, the drawn core extracted (run I); the step near 16.5 us is the next row's signal-hold preset (shs, ticks 1-6) |
+| ![read-noise estimate by term](datasheet/noise_breakdown.png) | the six terms of the read-noise estimate and their root sum at each corner, 85 C, with the 450 uV row and the 350 uV stretch (.noise of static states plus kT/C: an estimate) | noise, each corner (run I) |
 | ![layout of the core](fpd_core_layout.png) | the drawn core: two pixels at 12 um, two CDS columns at 24 um, the hold units in one common-centroid column | layout/fpd_core.tcl |
 | ![routed sequencer](fpd_seq_routed.png) | the sequencer after the stock ORFS flow | flow/run.sh |
 
-The noise breakdown at tt (run G): the holds' kT/C 280 uV, the pixel and bus sampling (CDS)
+The noise breakdown at tt (run I): the holds' kT/C 280 uV, the pixel and bus sampling (CDS)
 332 uV, the SC reset's kT/C 130 uV, phi1 144 uV, phi2 199 uV, bias 74 uV: the two terms at the
 floor of kT/C take 434 uV (root sum) of the 450 between them.
 
@@ -192,12 +192,12 @@ bench's model_params.args), and +noise_uv and +seed for a noisy run.
 Each is a row of signoff/pending, which CI prints, with its figure and reason.
 
 - **Read noise** (row noise): missed after three recorded attempts; 521 uV rms at tt and 552 uV
-  at ff_hot, 85 C (estimate, core extracted, runs F and G) against 450. The two terms at the floor
+  at ff_hot, 85 C (estimate, core extracted, runs F and I) against 450. The two terms at the floor
   of kT/C (the 1 pF holds and the bus sampling) take 434 uV (root sum) of the 450 at tt; larger holds or
   column followers with a strong pull-up are the ways on, both in the drawn core
   (docs/failures.md, "Read noise").
 - **Supply step** (the project's row, FC-7): 1.9-2.0 mV of V_d per 100 mV step of vdd between
-  the two phases of a row (runs F and G), against a 1 mV aim, after four recorded attempts (the
+  the two phases of a row (runs F and I), against a 1 mV aim, after four recorded attempts (the
   vbsf filter's resistors on an n-well, the OTA's input cascodes, the bias start-up chain's gates
   off vbn, cascodes on the bias block's M_n2 and M_n4). What is left sits mostly in the drawn
   core: the hold nodes' wiring to nets that follow vdd and the sample switches' PMOS wells
