@@ -54,8 +54,7 @@
 * chain benches' time points by about a third (docs/failures.md, "CI time"). The control input
 * sits on vss, not on the vddd rail: with it on vddd, 12 of 120 mismatch samples of the rejection
 * deck at ss_cold found no operating point (operating-point-only copies), against 2 of 120 with it
-* on vss (docs/failures.md, "Operating point of
-* rejection sample 2").
+* on vss (docs/failures.md, "Operating point of rejection sample 2").
 aosc vss dck0 seq_osc
 .model seq_osc d_osc(cntl_array=[0 10] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=0
 + rise_delay=1p fall_delay=1p)
