@@ -78,7 +78,7 @@ gtyp: netlists rtl venv
 
 # The chain at typical: prints the figures and plots the difference and sum outputs
 # (build/chain_tt.png; docs/chain_tt.png is the committed copy from the run the README names).
-sim: netlists rtl corenet venv
+sim: netlists rtl corenet venv layout
 	signoff sim signoff/foypd.toml chain --corner tt
 	$(PY) tools/plot_chain.py build/signoff/foypd.sim.chain/spec/chain/tt/chain_wave.txt build/chain_tt.png
 
