@@ -441,3 +441,10 @@ order: holds, pixel, SC reset, phi1, phi2, bias.
   unchanged (signoff sim, core extracted). The CI of 30 minutes stays open (signoff/pending,
   ci_time): by the ratio of time points, the linearity runs alone still take about 27 minutes
   on a loaded machine (an estimate from run E's 40 minutes).
+
+## The README's commands on a fresh clone
+
+- **`make sim` failed on a fresh clone:** the chain bench found no build/layout/fpd_core.gds.
+  Cause: since the chain simulates the core as extracted from its layout, the bench needs the
+  drawn core's GDS, and the `sim` target did not build it (`make test` did, which hid the slip
+  wherever the tree had been tested before). Fix: `sim` depends on `layout`.
