@@ -3,8 +3,9 @@ fpd_bias start-up bench: startup.settle_us
 * 60 us, falls to 0 in 1 us, stays at 0 for 40 us and ramps again over 100 us, then holds 60 us.
 * From each ramp's end, the time until the reference current (drain current of M_n1, the
 * beta multiplier's diode branch) stays within 5% of its value in an operating point forced on
-* by .nodeset (a separate .op before the transient). settle_us is the worst of the two ramps and
-* of the zero-state start below (design review of the first cut, FC-8). A reference that is not
+* by .nodeset (a separate .op before the transient). settle_us is the worst of the two ramps, of
+* the zero-state start (design review of the first cut, FC-8) and of the two fast power-ups below
+* (vdd ramped from the all-zero state in 1 us and in 10 us). A reference that is not
 * within 5% at the end of a hold reads that hold's length, 60 us, a lower bound (printed as
 * such), so the row fails by its value (DR-10).
 * Also printed: iref_op_ua (the forced-on reference), settle1_us and settle2_us, von1_v and von2_v
@@ -18,7 +19,9 @@ fpd_bias start-up bench: startup.settle_us
 * reference current stays within 5% of the forced-on value (window 50 us). A reference that has not
 * left that state by the window's end reads 50 us, a lower bound (printed as such), so the row
 * fails by its value (DR-10): a start-up that does not work is a failed row, not a run that gave
-* no value.
+* no value. Runs 4 and 5 (described where they run) are the fast power-ups; their maximum step is
+* 0.01 us: with 0.05 us ngspice stopped the 10 us ramp at ss_cold, and with 0.02 us the 1 us ramp at
+* ff, 3.6 V, -20 C on a trial of the start-up mend (both "timestep too small" at node vdd).
 * vdd comes from the bench through 1 ohm; the outputs carry the column sinks and fpd_hold's follower
 * loads, and vbn/vbnc/vbp/vbpc the OTA itself (fpd_ota, schematic) as a unity-gain buffer at half
 * the supply, as in the bias block bench, so that the start-up charges the lines it biases
@@ -52,6 +55,8 @@ let iref_op_ua = iref_op*1e6
 let vfull = v(vs0)
 set vfull = $&vfull
 set irefop = $&iref_op
+let vbsfop = v(vbsf)
+set vbsfop = $&vbsfop
 echo "iref_op_ua = $&iref_op_ua"
 * runs 1 and 2: ramp up, hold, fall, ramp up, hold; every node starts at 0
 save @n.xb.xm_n1.nsg13_hv_nmos[ids] @n.xb.xm_u8.nsg13_hv_pmos[ids] @n.xb.xm_st.nsg13_hv_nmos[ids] vdd
@@ -139,13 +144,70 @@ if ezend ge 0.05
   echo "note: the reference has not left the zero-current state by the end of the 50 us window: zero_state_us is at least 50 us, the start-up does not work"
 end
 echo "zero_state_us = $&zero_state_us"
-* the figure: the worst of the two ramps and the zero-state start
-let settle_us = $st1
-if $st2 > settle_us
-  let settle_us = $st2
+set stz = "$&zero_state_us"
+* runs 4 and 5: fast power-up from the all-zero state (uic), vdd ramped from 0 in 1 us (run 4)
+* and in 10 us (run 5), then held 240 us. fast1_us and fast10_us: the time from the ramp's end until
+* the reference current stays within 5 % of the forced-on value; a reference not within 5 % at the
+* end of the hold reads the hold's 240 us, a lower bound (printed as such). vbsf_wait1_us and
+* vbsf_wait10_us: the time from the ramp's end until vbsf stays within 1 mV of its value in the
+* forced-on operating point (it comes up through its 2 Mohm / 10 pF filter); likewise a lower bound
+* of 240 us where it is not within 1 mV at the hold's end. vbsf_wait_us, the worse of the two, is
+* the datasheet's wait after power-up before the first row that is read.
+save @n.xb.xm_n1.nsg13_hv_nmos[ids] vbsf
+foreach tr 1 10
+  alter @vsup[pwl] = [ 0 0 {$tr}e-6 $vfull 1 $vfull ]
+  let tend = $tr + 240
+  set tend = "$&tend"
+  tran 0.01u {$tend}u 0 0.01u uic
+  let trs = $tr*1e-6
+  let tend = $tend*1e-6
+  let vbsf_op = $vbsfop
+  let irf = @n.xb.xm_n1.nsg13_hv_nmos[ids]
+  let iref0f = $irefop
+  let errf = abs(irf - iref0f)/abs(iref0f)
+  let badf = (errf gt 0.05)*(time ge trs)
+  let ebf = (abs(v(vbsf) - vbsf_op) gt 1e-3)*(time ge trs)
+  let tlf = vecmax(badf*time)
+  let tlb = vecmax(ebf*time)
+  let efend = 1
+  meas tran efend find errf at=tend-0.1u
+  let vbsf_end = vbsf_op + 1
+  meas tran vbsf_end find v(vbsf) at=tend-0.1u
+  let ebend = abs(vbsf_end - vbsf_op)
+  let sf = tlf - trs
+  let sb = tlb - trs
+  if tlf < trs
+    let sf = 0
+  end
+  if tlb < trs
+    let sb = 0
+  end
+  if efend ge 0.05
+    let sf = 240e-6
+    echo "note: the reference is not within 5 % at the end of the hold after the $tr us ramp: fast{$tr}_us is at least the hold's 240 us"
+  end
+  if ebend ge 1e-3
+    let sb = 240e-6
+    echo "note: vbsf is not within 1 mV at the end of the hold after the $tr us ramp: vbsf_wait{$tr}_us is at least the hold's 240 us"
+  end
+  let sfu = sf*1e6
+  let sbu = sb*1e6
+  echo "fast{$tr}_us = $&sfu"
+  echo "vbsf_wait{$tr}_us = $&sbu"
+  set sf{$tr} = "$&sfu"
+  set sb{$tr} = "$&sbu"
 end
-if zero_state_us > settle_us
-  let settle_us = zero_state_us
+let vbsf_wait_us = $sb1
+if $sb10 > vbsf_wait_us
+  let vbsf_wait_us = $sb10
+end
+echo "vbsf_wait_us = $&vbsf_wait_us"
+* the figure: the worst of the two slow ramps, the zero-state start and the two fast power-ups
+let settle_us = $st1
+foreach st $st2 $stz $sf1 $sf10
+  if $st > settle_us
+    let settle_us = $st
+  end
 end
 echo "settle_us = $&settle_us"
 .endc
