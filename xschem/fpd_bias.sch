@@ -6,7 +6,7 @@ S {}
 E {}
 P 4 5 -100 -620 3140 -620 3140 500 -100 500 -100 -620 {}
 T {fpd_bias: constant-gm (beta multiplier) reference on rppd with a start-up that turns off; every bias voltage of FOYPD} 40 -590 0 0 0.6 0.6 {}
-T {Left: start-up (pull-up chain M_u1-M_u8, M_d, injector M_st). Middle: beta multiplier M_p1/M_p2, M_n1/M_n2 with R_b; I = 2 (1 - 1/sqrt(K))^2 / (beta1 R^2), K = 4, 5 uA a branch at tt.
+T {Left: start-up (pull-up chain M_u1-M_u8, power-on kick C_k, M_d, injector M_st). Middle: beta multiplier M_p1/M_p2, M_n1/M_n2 with R_b; I = 2 (1 - 1/sqrt(K))^2 / (beta1 R^2), K = 4, 5 uA a branch at tt.
 Right: output branches vbsnk, vbnc, vbpc and vbsf (with its 2 Mohm / 10 pF low-pass referred to vdd); their mirror gates take vbp and vbn by label.} 40 -540 0 0 0.3 0.3 {layer=13}
 C {iopin.sym} 40 -420 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 40 440 0 1 {name=p2 lab=vss}
@@ -126,18 +126,39 @@ N 280 140 280 220 {lab=vss}
 C {lab_pin.sym} 280 330 0 1 {name=lvbnd lab=vbn}
 N 200 250 200 275 {lab=y}
 N 200 275 200 300 {lab=y}
-C {sg13g2_pr/sg13_hv_nmos.sym} 220 330 0 1 {name=M_d w=0.3u l=10u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
-T {M_d: pulls y low once the
-reference is up: W/L 3% of
-M_n1's (able to sink about
-150 nA at the operating
-point), several times the
-pull-up, so y falls only when
-the reference is well on its way} 300 298 0 0 0.18 0.18 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 330 0 1 {name=M_d w=0.3u l=4u model=sg13_hv_nmos spiceprefix=X ng=1 m=1}
+T {M_d: pulls y low once
+the reference runs:
+W/L 7.5% of M_n1's
+(sinks about 375 nA at
+the operating point),
+ten times the pull-up,
+so y falls once the
+reference is past a
+tenth of its current,
+and drains C_k's kick
+promptly} -90 250 0 0 0.18 0.18 {layer=8}
 N 200 360 200 440 {lab=vss}
 N 200 330 170 330 {lab=vss}
 N 170 330 170 440 {lab=vss}
-N 200 275 480 275 {lab=y}
+N 200 275 340 275 {lab=y}
+N 340 275 480 275 {lab=y}
+C {sg13g2_pr/cap_cmim.sym} 340 330 0 0 {name=C_k w=12u l=12u model=cap_cmim spiceprefix=X m=1 hide_texts=true}
+T {C_k cap_cmim
+12u x 12u (216 fF)} 355 285 0 0 0.2 0.2 {}
+N 340 275 340 300 {lab=y}
+N 340 360 340 390 {lab=vdd}
+C {lab_pin.sym} 340 390 3 0 {name=lvddk lab=vdd}
+T {C_k: power-on kick
+of y, bottom plate on
+vdd: a fast ramp takes
+y up with vdd (1.7-2.0
+V after 1 us), where
+the chain's channel
+capacitance held it
+low for 12-17 us, and
+M_st starts the
+reference at once} 355 312 0 0 0.18 0.18 {layer=8}
 N 480 275 520 275 {lab=y}
 N 520 275 520 -40 {lab=y}
 N 520 -40 800 -40 {lab=y}
@@ -404,12 +425,13 @@ of line noise (tt to ff_hot); to vdd so the follower
 loads keep their VSG when vdd moves.
 C_f2: 5.0 pF, other half (two plates within the kit's
 75 um side)} 2600 -170 0 0 0.18 0.18 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 2920 -340 0 0 {name=C_fb C=60f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2920 -340 0 0 {name=C_fb C=61f model=cparasitic spiceprefix=X}
 T {C_fb: estimated
-bottom plate of
-C_f1, C_f2 to the
-substrate (about
-6700 um^2), on vdd} 2935 -270 0 0 0.18 0.18 {layer=8}
+bottom plates of
+C_f1, C_f2 and C_k
+to the substrate
+(about 6800 um^2),
+on vdd} 2935 -270 0 0 0.18 0.18 {layer=8}
 N 2880 -420 2920 -420 {lab=vdd}
 N 2920 -420 2920 -370 {lab=vdd}
 N 2920 -310 2920 -290 {lab=vss}

@@ -49,7 +49,13 @@ timing generator), rst_n (asynchronous, active low: every control off), test_en,
 outputs the 14 controls, vld_d and vld_s.
 
 Power-up: vddd no later than vrg (while vrg is up and vddd absent, the rst/tx drivers' PMOS
-cascodes see 3.6 V; docs/oxide.md). The level shifters come up with their outputs low.
+cascodes see 3.6 V; docs/oxide.md). The level shifters come up with their outputs low. The bias
+reference starts within 0.41 us of the end of a supply ramp of 1 us, 10 us or 100 us (row
+bias_startup), but the follower-load bias vbsf comes up through its 2 Mohm / 10 pF filter: it is
+within 1 mV of its final value 186 us after the end of a 1 us or 10 us ramp at ss_cold (156 us at
+tt, 130 us at ff_hot; the start-up bench's vbsf_wait_us, schematic, run J), and rows read before
+then are wrong. **Wait 186 us after the supply ramp's end before the first row that is read**
+(ten rows at the 20 us row period), besides leaving out the first row after rst_n is released.
 
 ## Operating conditions
 

@@ -41,6 +41,23 @@ schematic (signoff sim at the corner named) unless a line says otherwise.
 - **The start-up row could not fail.** On a copy without the start-up device, the 100 us supply
   ramps started the beta multiplier anyway (settle_us = 0). Fix: the start-up bench adds a third
   run from the zero-current state at steady vdd; a reference that never leaves it voids the run.
+- **Start-up 12-17 us after a fast supply ramp.** With vdd ramped from the all-zero state in 1 us
+  and in 10 us, the reference came within 5 % 14.35 and 12.21 us after the ramp's end at tt (17.39
+  and 15.51 at ss_cold, 15.09 and 12.84 at ff_hot; limit 10 us; signoff sim startup, schematic,
+  2026-12-26). Cause: y was pulled up only through the 800 um PMOS chain, whose own channel
+  capacitance charges through its channel resistance, so M_st stayed off while the reference sat
+  in its zero-current state. The bench's 100 us ramps hid it (the chain charged during the ramp),
+  and its zero-state run began with y at its DC level near vdd. First attempt: a 216 fF MIM kick
+  C_k from vdd to y alone: both fast ramps within 0.9 us, but the zero-state start grew from 1.32
+  to 2.44 us at tt (3.66 at ff, 3.6 V, -20 C), since the 150 nA of the old M_d (0.3/10 um) took
+  that long to drain the kick while M_st kept injecting. Fix: C_k with M_d at 0.3/4 um (about
+  375 nA): every start within 0.41 us at tt, 0.33 at ss_cold and 0.35 at ff_hot. The bench keeps
+  both fast ramps (runs 4 and 5), and the datasheet states the wait for vbsf after power-up.
+  Also: ngspice stopped the 10 us ramp at ss_cold with a 0.05 us maximum step, and the 1 us ramp
+  with 0.02 us on two trial sizes at ff, 3.6 V, -20 C ("timestep too small" at node vdd, the
+  100 um chain's internal nodes moving fastest). The fast runs use 0.01 us, with which the design
+  ran at the three corners and the five crossings; the planted slip's copy still stopped once
+  there (ff, 3.6 V, -20 C, outside CI).
 
 ## Whole chain
 

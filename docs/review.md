@@ -17,7 +17,7 @@ the first cut's CI run, schematic; run B, and runs C, D and E (CI), this design 
 | DR-7 | disturbances common to the followers were amplified by 4 | fpd_bias filters vbsf (2 Mohm, 10 pF: 8 kHz); the noise bench's n_bias_uv term | n_bias_uv 52-71 uV at 85 C (signoff sim noise at each corner) against its 60 uV budget line |
 | DR-8 | a wrong gain or polarity would pass | `make gtyp` fails outside 1.80-2.00; tests/test_gtyp.py regenerates g_typ at tt and fails beyond 0.2 %, and rejects 1.46 and -1.95; chain.err_pct also holds the SC stage to gains 2 and 1 from the follower outputs; tests/test_measure.py catches a factor of 2 in g_typ and a turned sign | g_typ = 1.99683 (schematic, tt, make gtyp); CI regenerates it |
 | DR-9 | test-mode gain had no budget | test levels 0.70/0.50 V, sinks off on the driven bus; testmode bench at every corner | gains within 1.15 % of g_typ and offsets within 2.67 mV at every corner (run B, core extracted) |
-| DR-10 | the start-up row could not fail | startup bench: reference from an operating point forced on by .nodeset, two 100 us ramps, and a third run from the zero-current state at steady vdd; a reference that never starts (or is not settled at a hold's end) reads the window's length, a lower bound, so the row fails by its value (a copy without the start-up device was seen to start on the ramps alone); settle_us is the worst of the three (FC-8); the planted fault tests/faults/bias_startup_drain.patch (the start-up injector's drain on its own gate net, a [[fault]] of signoff/foypd.toml) must fail the row | settle_us at most 2.56 us (ss_cold; 2.10 tt, 1.07 ff_hot), the zero-state start (run B); the planted slip reads 20.24 us at ss_cold, 10.28 us at tt and 6.82 us at ff_hot while both ramps read 0 us (its faults check, schematic bias); since run F the planted slip leaves the reference off at tt and ss_cold with the bias block's cascodes: 50 us at tt, 60 us at ss_cold, 29.2 us at ff_hot (signoff sim startup on a patched copy; caught in run G's faults check: 50, 60 and 29.2 us); with the bias lines loaded by fpd_ota itself (run K of the README): 1.32 us at tt, 1.18 at ss_cold, 0.72 at ff_hot, and the planted slip 60 us at tt and ss_cold and 41.6 us at ff_hot (signoff sim startup on a patched copy) |
+| DR-10 | the start-up row could not fail | startup bench: reference from an operating point forced on by .nodeset, two 100 us ramps, a run from the zero-current state at steady vdd, and two fast power-ups from the all-zero state (vdd in 1 us and in 10 us); a reference that never starts (or is not settled at a hold's end) reads the window's length, a lower bound, so the row fails by its value (a copy without the start-up device was seen to start on the ramps alone); settle_us is the worst of the five (FC-8); the planted fault tests/faults/bias_startup_drain.patch (the start-up injector's drain on its own gate net, a [[fault]] of signoff/foypd.toml) must fail the row | caught: the planted slip reads 240 us at tt and ss_cold (the reference never starts) and 43.2 us at ff_hot (run J's faults check, schematic bias) |
 | DR-11 | oxides above their 3.3 V rating | rst and tx driven by fpd_lsh (cascoded from vrd, PMOS cascodes at vddd); benches/ls_block.spice prints the largest VGS, VGD and VGB of both shifters at each corner; `make oxide` prints every device's over a chain run at ff_hot | fpd_lsh with all supplies up: at most 2.30 V at ff_hot, 2.41 V at tt, 2.52 V at ss_cold (ls_block, schematic); 3.6 V on its PMOS cascodes only while vrg is up and vddd absent. make oxide (ff_hot, the shifters schematic): 148 of 341 devices over 3.3 V, none in fpd_lsh, all at vdd = 3.6 V or over by VGB only with the channel inverted (docs/oxide.md). Open in signoff/pending |
 | DR-12 | the stability bench had no DC point | stability bench: operating point from the reset state with a bench-only 1 Gohm DC path, printed as dcpath_hz and dcpath_dec; the deck fails below 3 decades; a known-answer loop checks the probe arithmetic | 4.8 decades at tt (run A); pm_deg at least 84.2 deg at every corner (run B) |
 | DR-13 | the CI time estimate left out most of the extra runs | the README's table of measured bench times | run A took 38 minutes on 8 cores (aim 30); run D 87 minutes; run F 63 minutes after the bench clock lost its breakpoints (a third fewer time points in every chain bench; docs/failures.md, "CI time"), its three linearity runs 26-29 minutes each: open (signoff/pending, ci_time) |
@@ -39,10 +39,11 @@ every corner, schematic), and the sequencer holds every control off while rst_n 
 | FC-5 | the transfer gate over an overexposed photodiode | benches/oxide.spice: pixel A at 3 nA, tx - pd_a and its time above 3.3 V | pd_a falls to -0.25 V; tx - pd_a at most 2.54 V, 0 ns above 3.3 V: the channel lifts the photodiode during the tx edge (bench photodiode model, make oxide at ff_hot, schematic shifters). No change made |
 | FC-6 | overload memory | recovery bench, row overload_recovery (max 1 mV, every corner, the project's configuration); tests/test_seq.py checks the signal-hold preset (shs 1-6) and tests/logic checks it in every row | three causes, each mended in the circuit (docs/failures.md, "Recovery"): the output line's charge joined the OTA in phi1 (colsel now only in phi2); the line kept 0.1 % of its previous sample through phi2 (a line reset to vref in prst, fpd_scnet); the signal hold started from the previous row's signal (shs also in ticks 1-6). 0.107 mV at tt, 0.038 mV at ss_cold, 0.040 mV at ff_hot (signoff sim recovery, core extracted); from 1.02-1.26 mV (run B) |
 | FC-7 | supply steps between the phases reach vout times 4 | recovery bench, row supply_step (1 mV); diagnosis copies of it (docs/failures.md, "Recovery") | four recorded attempts: the vbsf filter resistors on an n-well at vdd (9.97 to 4.27 mV at tt, core extracted), the OTA's input cascodes (3.34), the bias start-up chain's gates off vbn (2.26), cascodes on M_n2 and M_n4 (1.89); 1.89, 1.96 and 2.04 mV at tt, ss_cold and ff_hot (runs F and G); open against the 1 mV aim, the rest in the drawn core's hold nodes (signoff/pending) |
-| FC-8 | the start-up figure read only the supply ramps | startup bench: settle_us is the worst of the two ramps and the zero-state start | 2.10 us at tt, 2.56 us at ss_cold (the zero-state start; run B, schematic bias); 1.32 us at tt, 1.18 at ss_cold, 0.72 at ff_hot with the bias lines loaded by fpd_ota (run K) |
+| FC-8 | the start-up figure read only the supply ramps | startup bench: settle_us is the worst of the ramps and the zero-state start | 0.41 us at tt, 0.33 at ss_cold, 0.35 at ff_hot, each the zero-state start, with the bias lines loaded by fpd_ota (run J, schematic bias) |
 | FC-9 | small slips | the sink's comment states its 0.65-0.77 V overdrive (benches/sink_block.spice: it leaves saturation at 0.48 V at ss_cold, below the 0.53 V bottom of the linear range); the README states when the next stage samples vout; the testmode header | sink_block at ss_cold and tt (signoff sim, schematic); `make crossings`: the sink's saturation edge lies above the bottom of the bus range at tt (by 0.019 V) and at three crossings (by 0.112 V at ff 2.7 V 85 C): open in signoff/pending (crossings_sink_headroom); lin_range is met at every corner |
 | crossings | the specification's crossings, outside CI | `make crossings` (tools/crossings.py, tests/test_crossings.py): each block's shortest bench, the chain and the core's settling at ss 2.7 V -20 C, ff 2.7 V 85 C, ff 3.6 V -20 C, ss with bcs passives and ff with wcs passives | main met at every crossing (at most 0.548 %); ota_stability at least 83.0 deg; the misses are in docs/crossings.md and signoff/pending (crossings_*); the bias block bench's loads brought to the OTA itself and fpd_hold's 16/4 um follower loads (its margins 0.14-0.25 V, signoff sim bias_block at each crossing; marg_n 6.5 mV short at ss_cold) |
 | core | the drawn core (layout/fpd_core.tcl) | `signoff run signoff/core.toml`: drc, lvs, pex and core_settling on the extracted core alone; tools/ihp_rules.py on its GDS (LU.b, wide-metal spacing) in make test; the planted layout fault tests/faults/core_tie_ntap.patch (the substrate tie rows drawn as n taps, a [[fault]] of signoff/core.toml) must fail the kit's LU.b | no DRC violation, LVS match (42 devices, 25 ports), 381.3 fF of wiring, core_settling 0.119 % at ss_cold (extracted), area 6596.9 um^2; LU.b worst 4.70 um, no wide-metal spacing violation (make rules); the planted fault: LU.b 22 markers in the kit's deck, and LVS and the rules script see the untied substrate too; leaving out one tie row is not caught and is no fault (the other row keeps all N+ within 12.07 um of a tie) (run B) |
+| fast power-up | the reference started 12-17 us after a 1 us or 10 us supply ramp | startup bench runs 4 and 5; fpd_bias's C_k and M_d | 1 us ramp: 0.13 us tt, ss_cold, 0.06 ff_hot; 10 us: 0 (run J) |
 
 The kit's deck flags LU.b only where no grown tie touches an N+ shape at all, and its shielded
 wide-spacing checks miss a gap between two wide lines; tools/ihp_rules.py checks every part of
