@@ -168,7 +168,7 @@ last five are outside CI.
 | pd_a, pd_b | analog | | photodiode nodes of the pixel pair |
 | col_a, col_b | analog | 0.4-1.0 V | column buses (the rest of the column is outside) |
 | vtest | analog in | 0.5-0.7 V | tester pin, test mode |
-| vref | analog in | vdd/2 | quiet reference, at most 10 uV rms wideband |
+| vref | analog in | vdd/2 | quiet reference, at most 10 uV rms wideband, from a low impedance (10 ohm with 1 nF of decoupling, as in the benches; the datasheet's pin table says why) |
 | vout | analog out | vref +- 0.7 V | difference (at vld_d) then sum (at vld_s) |
 | c_rst ... c_colsel | in | 1.2 V logic | the sequencer's 14 controls, through buffers |
 | vdd, vddd, vrd, vrg, vss | supply | | 2.7-3.6 V, 1.2 V, 2.0 V, 3.6 V, ground |

@@ -35,7 +35,7 @@ signal to B's reset level, so the two charges subtract on the OTA's summing node
 | pd_a, pd_b | analog | 0-2.0 V | photodiode nodes of the pixel pair (bench model: 5 fF, 50-300 pA) |
 | col_a, col_b | analog | 0.4-1.0 V | column buses; the rest of the 512-row column (1.5 pF) is outside |
 | vtest | analog in | 0.5-0.7 V | tester pin, test mode |
-| vref | analog in | vdd / 2 | quiet reference, at most 10 uV rms wideband (it reaches vout about 5 times) |
+| vref | analog in | vdd / 2 | quiet reference, at most 10 uV rms wideband (it reaches vout about 5 times); the line resets (prst) put vout onto it twice a row, so drive it from a low impedance, as the benches do (10 ohm with 1 nF of decoupling): a source of kilohms behind a few picofarads makes V_s read low |
 | vout | analog out | vref +- 0.7 V | V_d while vld_d is high, V_s while vld_s is high; vref in the line resets |
 | c_rst, c_tx, c_sel, c_shr, c_shs, c_tsta, c_tstb, c_prst, c_par, c_pas, c_pbr, c_pbs, c_pcf2, c_colsel | in | 1.2 V logic | the sequencer's 14 controls (from its buffers) |
 | vdd | supply | 2.7-3.6 V | analog supply |

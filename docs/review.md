@@ -44,6 +44,7 @@ every corner, schematic), and the sequencer holds every control off while rst_n 
 | crossings | the specification's crossings, outside CI | `make crossings` (tools/crossings.py, tests/test_crossings.py): each block's shortest bench, the chain and the core's settling at ss 2.7 V -20 C, ff 2.7 V 85 C, ff 3.6 V -20 C, ss with bcs passives and ff with wcs passives | main met at every crossing (at most 0.548 %); ota_stability at least 83.0 deg; the misses are in docs/crossings.md and signoff/pending (crossings_*); the bias block bench's loads brought to the OTA itself and fpd_hold's 16/4 um follower loads (its margins 0.14-0.25 V, signoff sim bias_block at each crossing; marg_n 6.5 mV short at ss_cold) |
 | core | the drawn core (layout/fpd_core.tcl) | `signoff run signoff/core.toml`: drc, lvs, pex and core_settling on the extracted core alone; tools/ihp_rules.py on its GDS (LU.b, wide-metal spacing) in make test; the planted layout fault tests/faults/core_tie_ntap.patch (the substrate tie rows drawn as n taps, a [[fault]] of signoff/core.toml) must fail the kit's LU.b | no DRC violation, LVS match (42 devices, 25 ports), 381.3 fF of wiring, core_settling 0.119 % at ss_cold (extracted), area 6596.9 um^2; LU.b worst 4.70 um, no wide-metal spacing violation (make rules); the planted fault: LU.b 22 markers in the kit's deck, and LVS and the rules script see the untied substrate too; leaving out one tie row is not caught and is no fault (the other row keeps all N+ within 12.07 um of a tie) (run B) |
 | fast power-up | the reference started 12-17 us after a 1 us or 10 us supply ramp | startup bench runs 4 and 5; fpd_bias's C_k and M_d | 1 us ramp: 0.13 us tt, ss_cold, 0.06 ff_hot; 10 us: 0 (run J) |
+| vref source | the documents gave vref no source impedance, though the line resets load it twice a row | datasheet pin table and README signal interface: a low impedance, as the benches' 10 ohm with 1 nF | documents only, nothing run |
 
 The kit's deck flags LU.b only where no grown tie touches an N+ shape at all, and its shielded
 wide-spacing checks miss a gap between two wide lines; tools/ihp_rules.py checks every part of
