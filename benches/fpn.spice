@@ -19,6 +19,12 @@ xdrv vddd 0 c_rst c_tx c_sel c_shr c_shs c_tsta c_tstb c_prst c_par c_pas c_pbr 
 .control
 set num_threads=1
 set xtrtol=7
+* gmin 1e-14 S (ngspice's default 1e-12): with 1e-12, mismatch sample 17 at tt found no operating
+* point in the all-off reset state (NaN from the first Newton step on, in every method: Newton, gmin
+* and source stepping, the transient fallback); with 1e-14 it converges. Neither value is a cure:
+* in operating-point-only copies of this deck at tt, 2 of 448 seeds fail with 1e-12 (17, 159) and 1
+* with 1e-14 (159); signoff/pending, op_convergence.
+option gmin=1e-14
 save v(col_a) v(col_b) v(xdut.ra) v(xdut.sa) v(xdut.rb) v(xdut.sb) v(vout) v(vref) v(vld_d)
 + v(xdut.vbsf) v(xdut.xbias.sf0)
 tran 20n 36u

@@ -246,7 +246,8 @@ Simulation aids, stated once: every bench runs with `rshunt = 1e13` (10 Tohm fro
 ground) and the chain benches add bench-only 10 Gohm paths from the SC stage's high-impedance
 nodes to vref (benches/inc/env.spice), without which ngspice finds no operating point in the
 all-off reset state; the settling bench raises rshunt to 1e14 so that the shunt does not drain
-the floating diffusion over its 20 us window. The chain's configuration also sets abstol to 1e-10 A and gives ngspice's
+the floating diffusion over its 20 us window, and the fpn deck sets gmin to 1e-14 S, with which
+its mismatch sample 17 finds its operating point (its header; signoff/pending, op_convergence). The chain's configuration also sets abstol to 1e-10 A and gives ngspice's
 operating-point fallback 200 us (signoff/foypd.toml, with the reasons); the chain decks start
 the photodiodes and floating diffusions at vrd by .ic, as after a photodiode reset
 (benches/inc/pixel_ic.spice); the noise deck has its own operating-point aids (its header).

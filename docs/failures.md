@@ -354,6 +354,18 @@ order: holds, pixel, SC reset, phi1, phi2, bias.
   settling did at tt and ss_cold, not at ff_hot (the same with the control on vddd; CI runs
   settling at ss_cold only). Seeds 81 and 118 at ss_cold still find none: signoff/pending,
   op_convergence.
+- **fpn sample 17 without an operating point (clean-clone CI of commit dfa1b26, 2026-12-26).**
+  The CI run of the start-up mend (41 minutes) failed: fpn's mismatch sample 17 at tt found no
+  operating point (NaN from the first Newton step on, in Newton, gmin and source stepping and the
+  transient fallback), so fpn_offset had 31 of its 32 values. Cause: the floor of op_convergence,
+  met because C_k, a cap_cmim, draws its own mismatch value, which shifts every later draw, so
+  CI's 32 seeds are new draws. With C_k shrunk to nothing and M_d at its old size the sample
+  failed the same way; with the mismatch of any one block of devices set to nominal it converged
+  (which shifts the draws again). In operating-point-only copies of the fpn deck at tt, 2 of 448
+  seeds fail (17, 159); with gmin 1e-14 S one (159); with rshunt 1e12, seed 27 in place of 17; with
+  KLU, 159 converges and 17 does not; the rejection deck at ss_cold finds seeds 1-64 either way.
+  Fix, not a cure: gmin 1e-14 in the fpn deck (signoff sim fpn, 32 samples at tt: every sample
+  with a value, sigma 3.80 mV). The floor stays open (signoff/pending, op_convergence).
 - **The planted start-up fault was not caught in run F.** With the bias block's cascodes, the
   planted slip (M_st's drain on its own gate net) leaves the reference in its zero-current state
   at tt and ss_cold, and the start-up bench then quit without a value: signoff's faults check
