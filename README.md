@@ -47,60 +47,67 @@ against a 1 mV aim) are open (see Open items).
 
 ## Results
 
-Limits are the specification's (signoff/foypd.limits.toml and signoff/core.limits.toml, locked).
-In every chain run the core (the pixel pair and its two CDS columns) is **extracted** from the
-drawn layout (Magic, wiring capacitance); the SC stage, bias and level shifters are schematic
-(signoff's table says "on the schematic" for every row of the chain's configuration, whose other
-cells are schematic). The figures come from run I: `.ci/run` (that is, `make test`) on a clean
-clone of commit f6f5e76 with an empty HOME, 2026-12-25 13:01-13:57, 56 minutes on 8 cores: the
-rules script met (LU.b worst 4.70 um, no wide-metal spacing violation), 268 unit tests passed,
-`signoff run signoff/core.toml` SIGNOFF PASS, and `signoff run signoff/foypd.toml` SIGNOFF OPEN
-(only read noise and the supply-step row missed, both in signoff/pending), with all four planted
-faults caught. Earlier runs: A (the first cut, schematic), B to E (this design, core extracted),
-F (63 minutes, commit 53861e7) and G (75 minutes, ef4a230), which failed on the rejection bench's
-operating point at ss_cold: one of its 16 mismatch samples found none (sample 2 in run F, 10 in
-run G, and 13 in run H, the rejection bench alone on a later deck). The cause lay in the benches:
-the bench clock's oscillator read its control on the vddd rail, and the pixels' start left the
-floating diffusions at 0 V beside photodiodes at 2.0 V (docs/failures.md, "Operating point of
-rejection sample 2"); run I has all 16. Run I reads as F and G on every row they share but
-overload recovery (0.099 and 0.141 mV against 0.096 and 0.14) and the start-up, whose bench now
-loads the bias lines with fpd_ota itself. Model, logic and flow rows come from their own views
+Limits are the specification's (signoff/foypd.limits.toml and signoff/core.limits.toml, locked). In
+every chain run the core (the pixel pair and its two CDS columns) is **extracted** from the drawn
+layout (Magic, wiring capacitance); the SC stage, bias and level shifters are schematic (signoff's
+table says "on the schematic" for every row of the chain's configuration, whose other cells are
+schematic). The figures come from run J: `.ci/run` (that is, `make test`) on a clean clone of commit
+aaf8630 with an empty HOME, 2026-12-26 04:09-04:55, 45 minutes on 8 cores: the rules script met
+(LU.b worst 4.70 um, no wide-metal spacing violation), 268 unit tests passed, `signoff run
+signoff/core.toml` SIGNOFF PASS, and `signoff run signoff/foypd.toml` SIGNOFF OPEN (only read noise
+and the supply-step row missed, both in signoff/pending), with all four planted faults caught.
+Earlier runs: A (the first cut, schematic), B to E (this design, core extracted), F (63 minutes,
+commit 53861e7) and G (75 minutes, ef4a230), each of which lost one rejection sample's operating
+point (as did run H, the rejection bench alone on a later deck; docs/failures.md, "Operating point
+of rejection sample 2"), and I (56 minutes, f6f5e76), before the bias start-up's power-on kick. A
+clean-clone run of dfa1b26, the kick without the fpn deck's gmin, lost fpn sample 17's operating
+point (docs/failures.md, "fpn sample 17 without an operating point"). Run J reads as run I on every
+row they share but these: bias_startup (1.32 us in run I; the start-up bench now also ramps vdd in 1
+us and in 10 us); rejection and fpn_offset (C_k draws its own mismatch value, so every mismatch
+sample is a new draw; 45.8 dB and 3.78 mV in run I); and main_typ (0.155 against 0.151 %),
+core_settling (0.117 against 0.120 %), overload recovery at tt (0.109 against 0.099 mV), the supply
+step (1.90, 1.93 and 2.05 against 1.89, 1.96 and 2.04 mV) and model_match (4.32 against 2.05 mV).
+model_match moved because the chain's all-off operating point is now found by source stepping where
+gmin stepping found it before: on the model bench's chain deck at tt, the circuit before the kick
+with its operating point taken by source stepping gives the kick's V_d to the microvolt
+(docs/failures.md, "The chain's figures follow the operating point's method"; signoff/pending,
+op_method); the other four were not traced. Model, logic and flow rows come from their own views
 (model, RTL, routed block), not from a netlist.
 
 | row | limit | typical (tt) | worst | margin | where | status | view | run |
 |---|---|---|---|---|---|---|---|---|
-| main_typ: chain error at typical | <= 1 % | 0.151 % | 0.151 % | 0.849 % | tt | met | core extracted | I |
-| main: chain error, every corner | <= 3 % | 0.151 % | 0.472 % | 2.53 % | ss_cold | met | core extracted | I |
-| power per column pair | <= 1 mW | 0.387 mW | 0.387 mW | 0.613 mW | tt | met | core extracted | I |
-| lin_range at 2.7 V | >= 0.35 V | 0.494 V | 0.469 V | 0.119 V | ff_hot at 2.7 V (0.500 ss_cold) | met | core extracted | I |
-| rejection (worst of 16) | >= 40 dB | | 45.8 dB | 5.8 dB | ss_cold, sample 7 (16 samples from 45.8 to 59.9 dB) | met | core extracted | I |
-| rejection, stretch | >= 50 dB | | 45.8 dB | -4.2 dB | ss_cold, sample 7 (6 of 16 below 50 dB) | not met (stretch, gates nothing) | core extracted | I |
-| fpn_offset (sigma of 32) | <= 10 mV | 3.78 mV | 3.78 mV | 6.22 mV | tt (32 samples, -7.60 to +10.08 mV) | met | core extracted | I |
-| settling 2 us after shs | <= 0.2 % | | 0.123 % | 0.077 % | ss_cold | met | core extracted | I |
-| core_settling (the core alone) | <= 0.2 % | | 0.120 % | 0.080 % | ss_cold | met | extracted | I |
-| read noise at 85 C (estimate) | <= 450 uV | 521.1 uV | 551.7 uV | -101.7 uV | ff_hot (497.9 ss_cold) | **pending**: missed after three recorded attempts | core extracted | I |
-| read noise, stretch | <= 350 uV | 521.1 uV | 551.7 uV | -201.7 uV | ff_hot | not met (stretch) | core extracted | I |
-| tm_gain_a | +-2 % | -0.13 % | -0.77 % | 1.23 % | ss_cold | met | core extracted | I |
-| tm_gain_b | +-2 % | -0.18 % | -0.79 % | 1.21 % | ss_cold | met | core extracted | I |
-| tm_offset_a | +-10 mV | 0.98 mV | 0.99 mV | 9.01 mV | ss_cold | met | core extracted | I |
-| tm_offset_b | +-10 mV | -1.15 mV | -1.38 mV | 8.62 mV | ff_hot | met | core extracted | I |
-| tm_both | +-10 mV | -0.09 mV | -0.34 mV | 9.66 mV | ff_hot | met | core extracted | I |
-| ota_stability (worst state) | >= 60 deg | 88.3 deg | 87.0 deg | 27.0 deg | ss_cold | met | schematic OTA, core extracted | I |
-| bias_startup (worst of ramps and zero state) | <= 10 us | 1.32 us | 1.32 us | 8.68 us | tt (1.18 ss_cold, 0.72 ff_hot), loaded by fpd_ota | met | schematic | I |
-| overload_recovery (the project's row) | <= 1 mV | 0.099 mV | 0.141 mV | 0.859 mV | ss_cold | met | core extracted | I |
-| supply_step (the project's row) | <= 1 mV | 1.89 mV | 2.04 mV | -1.04 mV | ff_hot (1.96 ss_cold) | **pending** | core extracted | I |
-| core: drc, lvs, pex | 0 errors, match | | 0, match (42 devices), 6596.9 um^2 | | | met | layout | I |
-| model_match | <= 5 mV | 2.05 mV | 2.05 mV | 2.95 mV | tt | met | model against the chain (core extracted) | I |
-| logic_bench | 0 | 0 | 0 | | Icarus | met | RTL and model | I |
-| logic_reset | 0 | 0 | 0 | | Icarus | met | RTL | I |
-| flow_setup (slow and fast, 5 % derate) | >= 0 ns | | 67.03 ns | 67.03 ns | routed block | met | routed (stock ORFS) | I |
-| flow_hold (slow and fast, 5 % derate) | >= 0 ns | | 0.126 ns | 0.126 ns | routed block | met | routed (stock ORFS) | I |
-| flow_clean (routing and DRC) | 0 | | 0 | | routed block | met | routed (stock ORFS) | I |
+| main_typ: chain error at typical | <= 1 % | 0.155 % | 0.155 % | 0.845 % | tt | met | core extracted | J |
+| main: chain error, every corner | <= 3 % | 0.155 % | 0.472 % | 2.53 % | ss_cold | met | core extracted | J |
+| power per column pair | <= 1 mW | 0.387 mW | 0.387 mW | 0.613 mW | tt | met | core extracted | J |
+| lin_range at 2.7 V | >= 0.35 V | 0.494 V | 0.469 V | 0.119 V | ff_hot at 2.7 V (0.500 ss_cold) | met | core extracted | J |
+| rejection (worst of 16) | >= 40 dB | | 46.0 dB | 6.0 dB | ss_cold, sample 4 (16 samples from 46.0 to 58.0 dB) | met | core extracted | J |
+| rejection, stretch | >= 50 dB | | 46.0 dB | -4.0 dB | ss_cold, sample 4 (9 of 16 below 50 dB) | not met (stretch, gates nothing) | core extracted | J |
+| fpn_offset (sigma of 32) | <= 10 mV | 3.80 mV | 3.80 mV | 6.20 mV | tt (32 samples, -7.64 to +10.05 mV) | met | core extracted | J |
+| settling 2 us after shs | <= 0.2 % | | 0.123 % | 0.077 % | ss_cold | met | core extracted | J |
+| core_settling (the core alone) | <= 0.2 % | | 0.117 % | 0.083 % | ss_cold | met | extracted | J |
+| read noise at 85 C (estimate) | <= 450 uV | 521.1 uV | 551.7 uV | -101.7 uV | ff_hot (497.9 ss_cold) | **pending**: missed after three recorded attempts | core extracted | J |
+| read noise, stretch | <= 350 uV | 521.1 uV | 551.7 uV | -201.7 uV | ff_hot | not met (stretch) | core extracted | J |
+| tm_gain_a | +-2 % | -0.13 % | -0.77 % | 1.23 % | ss_cold | met | core extracted | J |
+| tm_gain_b | +-2 % | -0.18 % | -0.79 % | 1.21 % | ss_cold | met | core extracted | J |
+| tm_offset_a | +-10 mV | 0.98 mV | 0.99 mV | 9.01 mV | ss_cold | met | core extracted | J |
+| tm_offset_b | +-10 mV | -1.15 mV | -1.38 mV | 8.62 mV | ff_hot | met | core extracted | J |
+| tm_both | +-10 mV | -0.09 mV | -0.34 mV | 9.66 mV | ff_hot | met | core extracted | J |
+| ota_stability (worst state) | >= 60 deg | 88.3 deg | 87.0 deg | 27.0 deg | ss_cold | met | schematic OTA, core extracted | J |
+| bias_startup (worst of four ramps and the zero state) | <= 10 us | 0.414 us | 0.414 us | 9.59 us | tt (0.327 ss_cold, 0.347 ff_hot), loaded by fpd_ota | met | schematic | J |
+| overload_recovery (the project's row) | <= 1 mV | 0.109 mV | 0.141 mV | 0.859 mV | ss_cold | met | core extracted | J |
+| supply_step (the project's row) | <= 1 mV | 1.90 mV | 2.05 mV | -1.05 mV | ff_hot (1.93 ss_cold) | **pending** | core extracted | J |
+| core: drc, lvs, pex | 0 errors, match | | 0, match (42 devices), 6596.9 um^2 | | | met | layout | J |
+| model_match | <= 5 mV | 4.32 mV | 4.32 mV | 0.68 mV | tt | met | model against the chain (core extracted) | J |
+| logic_bench | 0 | 0 | 0 | | Icarus | met | RTL and model | J |
+| logic_reset | 0 | 0 | 0 | | Icarus | met | RTL | J |
+| flow_setup (slow and fast, 5 % derate) | >= 0 ns | | 67.03 ns | 67.03 ns | routed block | met | routed (stock ORFS) | J |
+| flow_hold (slow and fast, 5 % derate) | >= 0 ns | | 0.126 ns | 0.126 ns | routed block | met | routed (stock ORFS) | J |
+| flow_clean (routing and DRC) | 0 | | 0 | | routed block | met | routed (stock ORFS) | J |
 
 Offset over 100 samples at each corner (sigma 4.33, 4.10 and 4.23 mV at tt, ss_cold, ff_hot,
 before the supply-step mends) and the test-mode yield over seeds 1-9 at each corner (9 of 9, 8 of
 8 and 9 of 9 within 10 mV): docs/offset.md. The crossings of the specification's ranges (outside CI): docs/crossings.md.
-Planted faults, each a patch applied to a copy, all four caught in run I: the bias start-up slip (foypd.toml) misses bias_startup (60 us at tt and ss_cold, the holds' length where the reference never starts, 41.6 us at ff_hot, against 10); C_B's second unit left off the summing node (foypd.toml) misses model_match (254.9 mV against 5); pcf2 ending a tick early (foypd.toml) fails logic_bench (26 failed checks); and the n-tap slip of the core's substrate ties (core.toml) fails the kit's LU.b.
+Planted faults, each a patch applied to a copy, all four caught in run J: the bias start-up slip (foypd.toml) misses bias_startup (240 us at tt and ss_cold, the fast power-ups' hold where the reference never starts, 43.2 us at ff_hot, against 10); C_B's second unit left off the summing node (foypd.toml) misses model_match (252.6 mV against 5); pcf2 ending a tick early (foypd.toml) fails logic_bench (26 failed checks); and the n-tap slip of the core's substrate ties (core.toml) fails the kit's LU.b.
 
 ![vout over three frames at tt](docs/chain_tt.png)
 
@@ -159,7 +166,7 @@ last five are outside CI.
 | SC capacitors | C_A = C_B = 3 pF, C_f1 = C_f2 = 1.5 pF | 1.5 pF MIM units; 3 pF MIM load at the OTA output |
 | OTA | 44.0 uA, 89.7 dB DC gain, gm 143 uA/V (tt); 43.9 uA, 88.3 dB at ss_cold | sc_block bench, schematic (signoff sim, 2026-12-25, with the input cascodes of FC-7) |
 | power | 0.387 mW at tt | chain bench, runs F and G (core extracted) |
-| real-number model | model/fpd_model.sv: V_d within 2.05 mV of the transistors at tt; noise term 474 uV rms (estimate, tt, 27 C) | model bench, runs F and G (docs/model.md) |
+| real-number model | model/fpd_model.sv: V_d within 4.32 mV of the transistors at tt; noise term 474 uV rms (estimate, tt, 27 C) | model bench, run J (docs/model.md) |
 
 ## Signal interface (fpd_top)
 
@@ -188,29 +195,31 @@ read vout 10 ns before it.
 
 ## Bench times
 
-Run I (8 cores, one thread per ngspice run, runs in parallel, with the unit tests beside them):
-wall time of one run, from its run folder. The whole of run I took 56 minutes (signoff's spec
-check 46, its faults check 8; 63 in run F, 87 in run D): aim 30 (signoff/pending, ci_time). Since
-run E the bench clock comes from a digital oscillator through a 2 ns DAC edge instead of a PULSE
-source, whose breakpoints restarted ngspice's step four times a period: a third fewer time points
-in every chain bench (docs/failures.md, "CI time").
+Run J (8 cores, one thread per ngspice run, runs in parallel, with the unit tests beside them):
+wall time of one run, from its run folder. The whole of run J took 45 minutes (signoff's spec
+check 37, its faults check 8; 56 in run I, 63 in run F, 87 in run D): aim 30 (signoff/pending,
+ci_time). Since run E the bench clock comes from a digital oscillator through a 2 ns DAC edge
+instead of a PULSE source, whose breakpoints restarted ngspice's step four times a period: a
+third fewer time points in every chain bench (docs/failures.md, "CI time"). The start-up bench
+grew from 0.1 to 0.6-0.7 minutes with its two fast power-ups; the other benches ran faster in run
+J than in run I (their decks unchanged but for fpd_bias and the fpn deck's gmin).
 
-| bench | runs in CI | one run (run I) | run F |
+| bench | runs in CI | one run (run J) | run I |
 |---|---|---|---|
-| chain | 3 | 6.0-6.2 min | 6.0-6.3 min |
-| linearity | 3 (at 2.7 V) | 24.3-25.4 min | 26.4-29.1 min |
-| rejection | 16 (ss_cold) | 5.5-7.1 min | up to 8.1 min |
-| fpn | 32 (tt) | 2.2-2.8 min | 2.3-3.5 min |
-| settling | 1 (ss_cold) | 6.8 min | 7.7 min |
-| noise | 3 (85 C, core extracted) | 5.0-5.2 min | 5.8-7.0 min |
-| testmode | 3 | 8.2-8.6 min | 9.1-9.9 min |
-| recovery | 3 | 5.9-6.4 min | 7.1-7.3 min |
-| stability | 3 | 0.3-0.5 min | 0.3-0.6 min |
-| startup | 3 | 0.1 min | 0.1-0.2 min |
-| model | 1 (tt, with the noise deck beside its block runs) | 10.4 min | 12.2 min |
-| flow | 1 | 6.1 min | 6.8 min |
+| chain | 3 | 4.1-4.3 min | 6.0-6.2 min |
+| linearity | 3 (at 2.7 V) | 18.0-18.7 min | 24.3-25.4 min |
+| rejection | 16 (ss_cold) | 3.8-5.2 min | 5.5-7.1 min |
+| fpn | 32 (tt) | 1.5-2.9 min | 2.2-2.8 min |
+| settling | 1 (ss_cold) | 5.6 min | 6.8 min |
+| noise | 3 (85 C, core extracted) | 3.9-4.1 min | 5.0-5.2 min |
+| testmode | 3 | 5.7-5.8 min | 8.2-8.6 min |
+| recovery | 3 | 4.5-5.1 min | 5.9-6.4 min |
+| stability | 3 | 0.2 min | 0.3-0.5 min |
+| startup | 3 | 0.6-0.7 min | 0.1 min |
+| model | 1 (tt, with the noise deck beside its block runs) | 7.8 min | 10.4 min |
+| flow | 1 | 4.8 min | 6.1 min |
 
-The runs' own wall times add up to about six hours.
+The runs' own wall times add up to about four and a half hours (run J; about six in run I).
 
 ## Repository
 
@@ -232,14 +241,14 @@ The runs' own wall times add up to about six hours.
 
 `signoff/pending` lists every open item with its reason; CI prints it. In short: read noise
 (three recorded attempts in docs/failures.md; 521 uV at tt and 552 uV at ff_hot, 85 C, against
-450, core extracted, measured in CI); the supply-step row (the project's own), 2.0 mV against
+450, core extracted, measured in CI); the supply-step row (the project's own), 2.05 mV against
 its 1 mV aim after four recorded attempts, the rest in the drawn core; the misses found at the
 crossings (docs/crossings.md: the sink's headroom at fast and hot, the OTA's output range at ff
 2.7 V 85 C, the OTA mirror's margin at ss_cold by 6.5 mV); the offset study beyond seed 9
 (docs/offset.md); mismatch samples without an operating point (about one seed in sixty at
 ss_cold in operating-point-only copies, none of CI's); the test-mode offset_b mean; what
 remains of DR-11 (docs/oxide.md); the routed sequencer's LVS, RC corners and density (the stock
-flow as installed); and CI's 30-minute aim (56 minutes in run I). The review table is
+flow as installed); and CI's 30-minute aim (45 minutes in run J). The review table is
 docs/review.md.
 
 Simulation aids, stated once: every bench runs with `rshunt = 1e13` (10 Tohm from each node to

@@ -112,41 +112,41 @@ all-off state.
 
 Every row of the specification (signoff/foypd.limits.toml and signoff/core.limits.toml) and the
 project's two rows of its own (overload and supply-step recovery), from `signoff run` in the
-clean-clone CI runs named in the last column (run I of the README's results table: `.ci/run` on a
-clean clone of commit f6f5e76, 2026-12-25, SIGNOFF OPEN with read noise and the supply-step row
+clean-clone CI runs named in the last column (run J of the README's results table: `.ci/run` on a
+clean clone of commit aaf8630, 2026-12-26, SIGNOFF OPEN with read noise and the supply-step row
 open, the four planted faults caught). Typical is the tt corner (3.3 V, 27 C); worst is the worst corner or mismatch sample the row
 is judged at. View: "core extracted" means the chain with the core as extracted from its layout
 and the SC stage, bias and shifters as schematics with estimated wire loads.
 
 | row | what | limit | typical | worst | where (worst) | view | status | run |
 |---|---|---|---|---|---|---|---|---|
-| main_typ | chain error at typical, worst of difference and sum, % of the 0.7 V full scale | <= 1 % | 0.151 % | 0.151 % | tt | core extracted | met | I |
-| main | chain error at every corner | <= 3 % | 0.151 % | 0.472 % | ss_cold | core extracted | met | I |
-| power | power per column pair | <= 1 mW | 0.387 mW | 0.387 mW | tt | core extracted | met | I |
-| lin_range | bus swing over which the difference's INL stays within 1 %, at 2.7 V | >= 0.35 V | 0.494 V | 0.469 V | ff_hot at 2.7 V | core extracted | met | I |
-| rejection | common-background rejection below the differential gain, worst of 16 mismatch samples | >= 40 dB | | 45.8 dB | ss_cold, sample 7 (16 samples from 45.8 to 59.9 dB) | core extracted | met | I |
-| rejection_stretch | the same, stretch | >= 50 dB | | 45.8 dB | ss_cold, sample 7 (6 of 16 below 50 dB) | core extracted | not met (stretch) | I |
-| fpn_offset | offset of the difference output before trim, sigma of 32 mismatch samples | <= 10 mV | 3.78 mV | 3.78 mV | tt (32 samples, from -7.60 to +10.08 mV) | core extracted | met | I |
-| settling | settling error 2 us after sample-signal | <= 0.2 % | | 0.123 % | ss_cold | core extracted | met | I |
-| core_settling | the signal hold of the drawn core alone, 2 us after sample-signal | <= 0.2 % | | 0.120 % | ss_cold | extracted | met | I |
-| noise | read noise at the difference output at 85 C (estimate: .noise plus kT/C) | <= 450 uV | 521.1 uV | 551.7 uV | ff_hot (497.9 ss_cold) | core extracted | **open** (three recorded attempts) | I |
-| noise_stretch | the same, stretch | <= 350 uV | 521.1 uV | 551.7 uV | ff_hot | core extracted | not met (stretch) | I |
-| tm_gain_a | test mode, bus A alone: gain against g_typ | +-2 % | -0.13 % | -0.77 % | ss_cold | core extracted | met | I |
-| tm_gain_b | test mode, bus B alone: gain against g_typ | +-2 % | -0.18 % | -0.79 % | ss_cold | core extracted | met | I |
-| tm_offset_a | test mode, bus A alone: offset | +-10 mV | 0.98 mV | 0.99 mV | ss_cold | core extracted | met | I |
-| tm_offset_b | test mode, bus B alone: offset | +-10 mV | -1.15 mV | -1.38 mV | ff_hot | core extracted | met | I |
-| tm_both | test mode, both buses driven: difference output | +-10 mV | -0.09 mV | -0.34 mV | ff_hot | core extracted | met | I |
-| ota_stability | OTA loop phase margin, worst of its states (Tian's probe) | >= 60 deg | 88.3 deg | 87.0 deg | ss_cold | schematic OTA, core extracted | met | I |
-| bias_startup | bias start-up, worst of two supply ramps and the zero state, the bias lines loaded by fpd_ota | <= 10 us | 1.32 us | 1.32 us | tt | schematic | met | I |
-| model_match | model against transistors, V_d over the linear range | <= 5 mV | 2.05 mV | 2.05 mV | tt | model and chain (core extracted) | met | I |
-| logic_bench | the sequencer's bench around the model: failed checks | 0 | 0 | 0 | Icarus | RTL and model | met | I |
-| logic_reset | unknown outputs after a reset with every input unknown | 0 | 0 | 0 | Icarus | RTL | met | I |
-| flow_setup | worst setup slack of the routed sequencer, slow and fast libraries, 5 % derate | >= 0 ns | | 67.03 ns | | routed (stock ORFS) | met | I |
-| flow_hold | worst hold slack, the same | >= 0 ns | | 0.126 ns | | routed (stock ORFS) | met | I |
-| flow_clean | routing and DRC violations of the routed sequencer | 0 | | 0 | | routed (stock ORFS) | met | I |
-| overload_recovery | a row after one that clips the OTA, against a row after an ordinary row (the project's row) | <= 1 mV | 0.099 mV | 0.141 mV | ss_cold | core extracted | met | I |
-| supply_step | V_d moved by a 100 mV supply step between the phases of a row (the project's row) | <= 1 mV | 1.89 mV | 2.04 mV | ff_hot | core extracted | **open** | I |
-| core drc, lvs, pex | the drawn core | 0 errors, match | | 0 errors, LVS match (42 devices), 6596.9 um^2 | | layout | met | I |
+| main_typ | chain error at typical, worst of difference and sum, % of the 0.7 V full scale | <= 1 % | 0.155 % | 0.155 % | tt | core extracted | met | J |
+| main | chain error at every corner | <= 3 % | 0.155 % | 0.472 % | ss_cold | core extracted | met | J |
+| power | power per column pair | <= 1 mW | 0.387 mW | 0.387 mW | tt | core extracted | met | J |
+| lin_range | bus swing over which the difference's INL stays within 1 %, at 2.7 V | >= 0.35 V | 0.494 V | 0.469 V | ff_hot at 2.7 V | core extracted | met | J |
+| rejection | common-background rejection below the differential gain, worst of 16 mismatch samples | >= 40 dB | | 46.0 dB | ss_cold, sample 4 (16 samples from 46.0 to 58.0 dB) | core extracted | met | J |
+| rejection_stretch | the same, stretch | >= 50 dB | | 46.0 dB | ss_cold, sample 4 (9 of 16 below 50 dB) | core extracted | not met (stretch) | J |
+| fpn_offset | offset of the difference output before trim, sigma of 32 mismatch samples | <= 10 mV | 3.80 mV | 3.80 mV | tt (32 samples, from -7.64 to +10.05 mV) | core extracted | met | J |
+| settling | settling error 2 us after sample-signal | <= 0.2 % | | 0.123 % | ss_cold | core extracted | met | J |
+| core_settling | the signal hold of the drawn core alone, 2 us after sample-signal | <= 0.2 % | | 0.117 % | ss_cold | extracted | met | J |
+| noise | read noise at the difference output at 85 C (estimate: .noise plus kT/C) | <= 450 uV | 521.1 uV | 551.7 uV | ff_hot (497.9 ss_cold) | core extracted | **open** (three recorded attempts) | J |
+| noise_stretch | the same, stretch | <= 350 uV | 521.1 uV | 551.7 uV | ff_hot | core extracted | not met (stretch) | J |
+| tm_gain_a | test mode, bus A alone: gain against g_typ | +-2 % | -0.13 % | -0.77 % | ss_cold | core extracted | met | J |
+| tm_gain_b | test mode, bus B alone: gain against g_typ | +-2 % | -0.18 % | -0.79 % | ss_cold | core extracted | met | J |
+| tm_offset_a | test mode, bus A alone: offset | +-10 mV | 0.98 mV | 0.99 mV | ss_cold | core extracted | met | J |
+| tm_offset_b | test mode, bus B alone: offset | +-10 mV | -1.15 mV | -1.38 mV | ff_hot | core extracted | met | J |
+| tm_both | test mode, both buses driven: difference output | +-10 mV | -0.09 mV | -0.34 mV | ff_hot | core extracted | met | J |
+| ota_stability | OTA loop phase margin, worst of its states (Tian's probe) | >= 60 deg | 88.3 deg | 87.0 deg | ss_cold | schematic OTA, core extracted | met | J |
+| bias_startup | bias start-up, worst of four supply ramps (from the all-zero state in 1 us and 10 us, and 100 us twice) and the zero-current state, the bias lines loaded by fpd_ota | <= 10 us | 0.41 us | 0.41 us | tt (0.33 ss_cold, 0.35 ff_hot) | schematic | met | J |
+| model_match | model against transistors, V_d over the linear range | <= 5 mV | 4.32 mV | 4.32 mV | tt | model and chain (core extracted) | met | J |
+| logic_bench | the sequencer's bench around the model: failed checks | 0 | 0 | 0 | Icarus | RTL and model | met | J |
+| logic_reset | unknown outputs after a reset with every input unknown | 0 | 0 | 0 | Icarus | RTL | met | J |
+| flow_setup | worst setup slack of the routed sequencer, slow and fast libraries, 5 % derate | >= 0 ns | | 67.03 ns | | routed (stock ORFS) | met | J |
+| flow_hold | worst hold slack, the same | >= 0 ns | | 0.126 ns | | routed (stock ORFS) | met | J |
+| flow_clean | routing and DRC violations of the routed sequencer | 0 | | 0 | | routed (stock ORFS) | met | J |
+| overload_recovery | a row after one that clips the OTA, against a row after an ordinary row (the project's row) | <= 1 mV | 0.109 mV | 0.141 mV | ss_cold | core extracted | met | J |
+| supply_step | V_d moved by a 100 mV supply step between the phases of a row (the project's row) | <= 1 mV | 1.90 mV | 2.05 mV | ff_hot | core extracted | **open** | J |
+| core drc, lvs, pex | the drawn core | 0 errors, match | | 0 errors, LVS match (42 devices), 6596.9 um^2 | | layout | met | J |
 
 Other figures of the design (not rows): column-to-output gain g_typ = 1.99683 (schematic, tt,
 `make gtyp`); the model's fit at tt g_d = 1.99604, g_s = 0.99841 from the bus, conversion 72.5 mV

@@ -64,11 +64,16 @@ default (the term is there, seeded, at the model bench's estimate when given +no
 rms at tt, 27 C, run N below, an estimate; the read-noise row's 85 C figures are in the
 datasheet); and test-mode gain errors (the bus follows vtest exactly).
 
-Run N (`signoff sim` of the model bench at tt, 2026-12-25 06:06-06:16 UTC, core extracted, the
-rest schematic; the bench clock from the digital oscillator, docs/failures.md, "CI time"): a3
--0.001444 1/V^2, c2 -0.460 mV/fC^2, d0 44.47 mV, the other parameters as above to the digits shown;
-noise_uv 473.51 uV; err_mv 1.95 mV (frame 3). In CI runs F and G (the OTA's input cascodes and
-the bias block's cascodes of the supply-step mend in): noise_uv 474.34 uV, err_mv 2.05 mV.
+Run N (`signoff sim` of the model bench at tt, 2026-12-25 06:06-06:16 UTC, core extracted, the rest
+schematic; the bench clock from the digital oscillator, docs/failures.md, "CI time"): a3 -0.001444
+1/V^2, c2 -0.460 mV/fC^2, d0 44.47 mV, the other parameters as above to the digits shown; noise_uv
+473.51 uV; err_mv 1.95 mV (frame 3). In CI runs F and G (the OTA's input cascodes and the bias
+block's cascodes of the supply-step mend in): noise_uv 474.34 uV, err_mv 2.05 mV. In CI run J (the
+bias start-up's kick in): g_d 1.99597, a3 -0.00154 1/V^2, d0 44.61 mV, c1 72.49 mV/fC, V_br 0.91427
+V, noise_uv 474.35 uV, err_mv 4.32 mV (frame 3, (0, 300) pA: model 0.964315 V, transistors 0.968635
+V): the chain deck's all-off operating point now comes from source stepping, and its V_d at full
+scale is 2.3 mV smaller than from the gmin-stepping start of the earlier runs (docs/failures.md,
+"The chain's figures follow the operating point's method").
 
 ## Records on the model (outside CI)
 

@@ -13,7 +13,7 @@ the first cut's CI run, schematic; run B, and runs C, D and E (CI), this design 
 | DR-3 | the test switch carried the sink current and opened with shs | spice/fpd_col.spice: the sink's enable is the complement of the bus's test control; tests/test_seq.py checks tst_a/tst_b on 7-70; testmode bench (tm_* rows) | 0 failures (CI); test-mode gains within 1.15 % and offsets within 2.67 mV at every corner (run B, core extracted) |
 | DR-4 | the linear range tested one polarity | linearity bench: A swept with B dark and B swept with A dark, range_v the smaller; tests/test_measure.py checks that the smaller half is taken | lin_range 0.472 V at 2.7 V, worst at ff_hot, both halves within 0.03 mV of each other (run L of the README, core extracted) |
 | DR-5 | the settling figure could pass trivially | settling bench: a dark row, then 300 pA on A; the deck's header says so | 0.123 % at ss_cold (run B, core extracted); the core alone 0.119 % (core_settling, run B) |
-| DR-6 | the noise budget missed a term and had no margin | C_A = C_B = 3 pF, C_f1 = C_f2 = 1.5 pF (fpd_scnet); sink 2/8 um at 6 uA (gm about 40 uA/V); noise bench prints the six terms, each device once, grouped by tools/noise_groups.py from the run's own netlist (tests/test_noise_groups.py) | open: 521.1 uV at tt, 497.9 at ss_cold, 551.7 at ff_hot, 85 C (estimate, core extracted, runs F and G) against 450; listed in signoff/pending |
+| DR-6 | the noise budget missed a term and had no margin | C_A = C_B = 3 pF, C_f1 = C_f2 = 1.5 pF (fpd_scnet); sink 2/8 um at 6 uA (gm about 40 uA/V); noise bench prints the six terms, each device once, grouped by tools/noise_groups.py from the run's own netlist (tests/test_noise_groups.py) | open: 521.1 uV at tt, 497.9 at ss_cold, 551.7 at ff_hot, 85 C (estimate, core extracted, runs F, G and J) against 450; listed in signoff/pending |
 | DR-7 | disturbances common to the followers were amplified by 4 | fpd_bias filters vbsf (2 Mohm, 10 pF: 8 kHz); the noise bench's n_bias_uv term | n_bias_uv 52-71 uV at 85 C (signoff sim noise at each corner) against its 60 uV budget line |
 | DR-8 | a wrong gain or polarity would pass | `make gtyp` fails outside 1.80-2.00; tests/test_gtyp.py regenerates g_typ at tt and fails beyond 0.2 %, and rejects 1.46 and -1.95; chain.err_pct also holds the SC stage to gains 2 and 1 from the follower outputs; tests/test_measure.py catches a factor of 2 in g_typ and a turned sign | g_typ = 1.99683 (schematic, tt, make gtyp); CI regenerates it |
 | DR-9 | test-mode gain had no budget | test levels 0.70/0.50 V, sinks off on the driven bus; testmode bench at every corner | gains within 1.15 % of g_typ and offsets within 2.67 mV at every corner (run B, core extracted) |
@@ -33,12 +33,12 @@ every corner, schematic), and the sequencer holds every control off while rst_n 
 | id | finding | covered by | result |
 |---|---|---|---|
 | FC-1 | the leaf schematics were netlists in disguise | every leaf is a drawn xschem schematic (xschem/*.sch, pictures in docs/schematics/); the typing script and device lists are removed; each drawn netlist was compared once with the typed-out one, device by device and net by net | all eight equal (ports, devices, parameters, nets); fpd_lsh (new) drawn directly |
-| FC-2 | read noise over its limit | three recorded attempts in docs/failures.md; the noise bench on the extracted core (its devices grouped by their connections, tools/noise_groups.py and tests/test_noise_groups.py: both views, a wrong or garbled netlist fails), in CI at every corner | open: 521.1 uV at tt, 551.7 uV at ff_hot, 85 C (estimate, core extracted, runs F and G; schematic core at tt 522.3 uV); attempt 3's 485.3 uV had SC capacitors since reverted. In signoff/pending |
+| FC-2 | read noise over its limit | three recorded attempts in docs/failures.md; the noise bench on the extracted core (its devices grouped by their connections, tools/noise_groups.py and tests/test_noise_groups.py: both views, a wrong or garbled netlist fails), in CI at every corner | open: 521.1 uV at tt, 551.7 uV at ff_hot, 85 C (estimate, core extracted, runs F, G and J; schematic core at tt 522.3 uV); attempt 3's 485.3 uV had SC capacitors since reverted. In signoff/pending |
 | FC-3 | test-mode offset fails per column under mismatch | larger column followers (80 um^2) and OTA input pair and mirror (docs/offset.md, hand estimate 3.0 mV against 5.9 mV for the first cut); `make offset`: testmode over the fpn seeds (tools/offset.py, tests/test_offset.py) | 9 of 9 samples within 10 mV at tt (offset_a, offset_b, both; sigma 3.4-3.5 mV; offset_b's mean -3.1 mV, about 2 % outside as a normal estimate); over seeds 1-9 at ss_cold 8 of 8 (seed 8 found no operating point) and at ff_hot 9 of 9, the nearest -9.71 mV (offset_b, seed 7; run O7, docs/offset.md, before the supply-step mends); seeds beyond 9 not run (signoff/pending, offset_yield) |
 | FC-4 | fpn_offset met without statistical margin | `make offset`: fpn with 100 samples at each corner (docs/offset.md) | sigma 4.33 mV at tt (98 of 100 samples, extracted core; the estimate's own terms within about 10 %, the pixels' dark level 2.23 mV not estimated), 4.10 mV at ss_cold (98 of 100 samples), 4.23 mV at ff_hot (99 of 100): under the 5 mV aim at every corner; 3 of 300 samples without an operating point (signoff/pending, op_convergence); the fpn deck now gives no figure unless the follower bias line had settled (vbsf within 1 mV of its filter's input; tests/test_measure.py), 0.40 mV in samples 1-3 at tt |
 | FC-5 | the transfer gate over an overexposed photodiode | benches/oxide.spice: pixel A at 3 nA, tx - pd_a and its time above 3.3 V | pd_a falls to -0.25 V; tx - pd_a at most 2.54 V, 0 ns above 3.3 V: the channel lifts the photodiode during the tx edge (bench photodiode model, make oxide at ff_hot, schematic shifters). No change made |
 | FC-6 | overload memory | recovery bench, row overload_recovery (max 1 mV, every corner, the project's configuration); tests/test_seq.py checks the signal-hold preset (shs 1-6) and tests/logic checks it in every row | three causes, each mended in the circuit (docs/failures.md, "Recovery"): the output line's charge joined the OTA in phi1 (colsel now only in phi2); the line kept 0.1 % of its previous sample through phi2 (a line reset to vref in prst, fpd_scnet); the signal hold started from the previous row's signal (shs also in ticks 1-6). 0.107 mV at tt, 0.038 mV at ss_cold, 0.040 mV at ff_hot (signoff sim recovery, core extracted); from 1.02-1.26 mV (run B) |
-| FC-7 | supply steps between the phases reach vout times 4 | recovery bench, row supply_step (1 mV); diagnosis copies of it (docs/failures.md, "Recovery") | four recorded attempts: the vbsf filter resistors on an n-well at vdd (9.97 to 4.27 mV at tt, core extracted), the OTA's input cascodes (3.34), the bias start-up chain's gates off vbn (2.26), cascodes on M_n2 and M_n4 (1.89); 1.89, 1.96 and 2.04 mV at tt, ss_cold and ff_hot (runs F and G); open against the 1 mV aim, the rest in the drawn core's hold nodes (signoff/pending) |
+| FC-7 | supply steps between the phases reach vout times 4 | recovery bench, row supply_step (1 mV); diagnosis copies of it (docs/failures.md, "Recovery") | four recorded attempts: the vbsf filter resistors on an n-well at vdd (9.97 to 4.27 mV at tt, core extracted), the OTA's input cascodes (3.34), the bias start-up chain's gates off vbn (2.26), cascodes on M_n2 and M_n4 (1.89); 1.90, 1.93 and 2.05 mV at tt, ss_cold and ff_hot (run J, with the bias start-up's kick; 1.89, 1.96 and 2.04 in runs F and G); open against the 1 mV aim, the rest in the drawn core's hold nodes (signoff/pending) |
 | FC-8 | the start-up figure read only the supply ramps | startup bench: settle_us is the worst of the ramps and the zero-state start | 0.41 us at tt, 0.33 at ss_cold, 0.35 at ff_hot, each the zero-state start, with the bias lines loaded by fpd_ota (run J, schematic bias) |
 | FC-9 | small slips | the sink's comment states its 0.65-0.77 V overdrive (benches/sink_block.spice: it leaves saturation at 0.48 V at ss_cold, below the 0.53 V bottom of the linear range); the README states when the next stage samples vout; the testmode header | sink_block at ss_cold and tt (signoff sim, schematic); `make crossings`: the sink's saturation edge lies above the bottom of the bus range at tt (by 0.019 V) and at three crossings (by 0.112 V at ff 2.7 V 85 C): open in signoff/pending (crossings_sink_headroom); lin_range is met at every corner |
 | crossings | the specification's crossings, outside CI | `make crossings` (tools/crossings.py, tests/test_crossings.py): each block's shortest bench, the chain and the core's settling at ss 2.7 V -20 C, ff 2.7 V 85 C, ff 3.6 V -20 C, ss with bcs passives and ff with wcs passives | main met at every crossing (at most 0.548 %); ota_stability at least 83.0 deg; the misses are in docs/crossings.md and signoff/pending (crossings_*); the bias block bench's loads brought to the OTA itself and fpd_hold's 16/4 um follower loads (its margins 0.14-0.25 V, signoff sim bias_block at each crossing; marg_n 6.5 mV short at ss_cold) |
