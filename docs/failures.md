@@ -368,14 +368,15 @@ order: holds, pixel, SC reset, phi1, phi2, bias.
   with a value, sigma 3.80 mV). The floor stays open (signoff/pending, op_convergence).
 - **The chain's figures follow the operating point's method (run J).** With the kick, model_match
   read 4.32 mV against 2.05 in run I: on the model bench's chain deck at tt, V_d at full scale
-  came out 2.3 mV smaller, and every dark swing 3.5 mV larger, while the model's block runs fitted
-  the same parameters. The bias lines in that deck agree with the circuit before the kick to a few
+  came out 2.3 mV smaller, and every dark swing 3.5 mV larger, while the model's own V_d moved by
+  under 0.03 mV (its block runs fitted d0 44.61 against 44.45 mV and a3 -0.00154 against -0.00146
+  1/V^2, docs/model.md). The bias lines in that deck agree with the circuit before the kick to a few
   microvolts, and C_k is not the cause: without it, and with the old circuit whose operating
   point is taken by source stepping (`optran 1 0 1`), the deck gives the kick's V_d to the
   microvolt. The kick's all-off operating point is found by source stepping, the old one by
   dynamic gmin stepping; from node voltages equal within 13 uV at t = 0, the floating diffusions
   then fall 0.76 mV/us in place of 0.12 mV/us until the first reset, and the rst and tx shifters'
-  weakly held latch nodes drift apart by 3 mV for the rest of the run. With 2 ns steps, or abstol
+  weakly held latch nodes drift apart by up to 3 mV for the rest of the run. With 2 ns steps, or abstol
   1e-12, the difference stays the same. Not mended: what the method leaves besides the node
   voltages is not found (signoff/pending, op_method); model_match holds with 0.68 mV to spare.
 - **The planted start-up fault was not caught in run F.** With the bias block's cascodes, the
